@@ -12,17 +12,10 @@ xcf in vint sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF at tt
 xreset in vint vcmd rst vdd vss tswitch
 
 * Load vint, four 750 fF units
-* The load sets the reset-loop crossover near 8 MHz at tt, under the pole of R_on with the
-* input capacitance.
+* The load holds the reset-loop crossover under the pole of R_on with the input capacitance.
 xload_a vint vss sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21 $ bottom plate on vss
 xload_b vint vss sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
 xload_c vint vss sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
 xload_d vint vss sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
-
-* Add estimated parasitics
-ccf_bottom vint vss 25f $ C_F bottom plate, about 12% of C_F
-cwire_in in vss 10f $ short guarded track
-cwire_vint vint vss 20f
-cwire_out ota_out vss 10f
 
 .ends integrator_core

@@ -19,8 +19,6 @@ xhold_pa hold_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 
 xhold_pb hold_on series_late hold_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series, twice the inverter PMOS
 
 * Delay each phase by RC
-* A poly RC sets the gap rather than a slow inverter chain, because its delay moves only with
-* R and C (about 20 ns time constant, 12 ns gap at ff_hot) and not with the MOS corner.
 xseries_r series_on series_rc vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
 xseries_c series_rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, bottom plate on vss
 xseries_d1n series_x series_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
@@ -45,10 +43,7 @@ xhold_tn hold_n hold_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xhold_tp hold_n hold_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
 
 * Inner gate, in to mid
-* Its NMOS drain junction draws current out of in and its PMOS drain junction pushes current in.
-* The PMOS is 1.5 times wider so the two cancel at ff_hot (net +0.03 pA). The half-size dummies
-* take back the channel charge and the gate feedthrough when the gate opens, which holds the
-* pedestal under 1 mV, and they keep the same N to P junction ratio.
+* The PMOS is 1.5 times wider, so its junction leakage into in cancels the NMOS's at ff_hot.
 xinner_n in series_n mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt against the body effect, 3.8 kohm total R_on at ss_cold and 0.75 V
 xinner_p in series_p mid vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ junction leakage equal to xinner_n's at ff_hot
 xdummy_n in series_p in vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinner_n
@@ -61,10 +56,5 @@ xouter_p mid series_p vint vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as
 * Hold gate, mid to vcmd
 xhold_gn mid hold_n vcmd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only the outer gate's leakage
 xhold_gp mid hold_p vcmd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched width
-
-* Add estimated wire loads
-cwire_mid mid vss 3f
-cwire_series_n series_n vss 5f
-cwire_series_p series_p vss 5f
 
 .ends tswitch
