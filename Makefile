@@ -3,9 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid sequencer test signoff check frames clean
+.PHONY: all gmid sequencer lvs test signoff check frames clean
 
-all: gmid sequencer
+all: gmid sequencer lvs
 
 gmid: $(BUILD)/gmid/pfet_01v8_lvt_tt.csv
 
@@ -20,6 +20,13 @@ $(BUILD)/sequencer/sequencer_synth.v: rtl/sequencer.sv synth/sequencer.ys
 
 $(BUILD)/sequencer/sequencer.spice: $(BUILD)/sequencer/sequencer_synth.v deltacharge/netlist.py
 	$(PYTHON) -m deltacharge.netlist $< -o $@
+
+# Join the core's schematic with its children for LVS
+lvs: $(BUILD)/lvs/integrator_core.spice
+
+$(BUILD)/lvs/integrator_core.spice: cells/ota_fc.spice cells/tswitch.spice cells/integrator_core.spice
+	mkdir -p $(BUILD)/lvs
+	cat $^ > $@
 
 test: all
 	$(PYTHON) -m pytest -q tests
