@@ -61,6 +61,11 @@ noise v(vpost) is dec 40 1 1g
 setplot noise1
 wrdata noise_int.txt onoise_spectrum
 
+* held sample, S/H i holding
+noise v(vi) is dec 40 1 1g
+setplot noise3
+wrdata noise_hold.txt onoise_spectrum
+
 * reset phase
 alterparam reset_level=1
 reset
@@ -69,7 +74,7 @@ let vint_dev = v(vint) - v(vcmd)
 let vpost_dev = v(vpost) - v(vref)
 wrdata noise_op_reset.txt vint_dev vpost_dev
 noise v(vpost) is dec 40 1 1g
-setplot noise3
+setplot noise5
 wrdata noise_reset.txt onoise_spectrum
 .endc
 .end

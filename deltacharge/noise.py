@@ -12,6 +12,7 @@ from deltacharge import cds, wrdata
 PHASES = ("int", "reset")
 OP_LIMIT = 0.020
 BOLTZMANN = 1.380649e-23
+C_HOLD = 1e-12
 
 
 def cds_power(freq, density, dt=cds.DT, points_per_period=40, periods=400):
@@ -65,8 +66,41 @@ def check_op(name, vint_dev, vpost_dev, limit=OP_LIMIT):
         raise ValueError(f"{name} phase operating point outside {limit * 1e3:.0f} mV: " + ", ".join(problems))
 
 
-def estimate(folder, gain):
-    """Return the input-referred rms noise of each phase and their sum, in A."""
+def sample_variance(temperature_c, buffer_power, c_hold=C_HOLD):
+    """Noise of one held sample: the tgate's kT/C_H plus the buffer's output noise, in V^2."""
+    if c_hold <= 0:
+        raise ValueError(f"hold capacitance must be positive, not {c_hold:g} F")
+    kelvin = temperature_c + 273.15
+    if kelvin <= 0:
+        raise ValueError(f"temperature {temperature_c:g} C is below absolute zero")
+    if buffer_power < 0 or not np.isfinite(buffer_power):
+        raise ValueError(f"buffer noise power must be finite and not negative, not {buffer_power:g}")
+    return BOLTZMANN * kelvin / c_hold + buffer_power
+
+
+def band_power(freq, density):
+    """Integrate an output noise density (V^2/Hz) over the whole band, with no CDS weight."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
+        raise ValueError("frequency and density must be vectors of equal length")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("frequencies must be positive and rising")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("noise density must be finite and not negative")
+    return float(np.trapezoid(density, freq))
+
+
+def combine(integration, sample_i, sample_f):
+    """Add the integration phase and the two independent samples, all as rms input currents."""
+    for value in (integration, sample_i, sample_f):
+        if value < 0 or not np.isfinite(value):
+            raise ValueError(f"noise terms must be finite and not negative, not {value:g}")
+    return float(np.sqrt(integration**2 + sample_i**2 + sample_f**2))
+
+
+def estimate(folder, gain, temperature_c):
+    """Return the input-referred rms noise of each part of the estimate, in A."""
     result = {}
     for phase in PHASES:
         vint_dev, vpost_dev = read_op(folder / f"noise_op_{phase}.txt")
@@ -76,7 +110,17 @@ def estimate(folder, gain):
         # onoise_spectrum is in V/rtHz
         power = cds_power(spectrum[:, 0], spectrum[:, 1] ** 2)
         result[phase] = input_current(power, gain)
-    result["total"] = float(np.sqrt(sum(result[phase] ** 2 for phase in PHASES)))
+
+    # One held sample, read through its buffer
+    spectrum = wrdata.read(folder / "noise_hold.txt", columns=1)
+    buffer_power = band_power(spectrum[:, 0], spectrum[:, 1] ** 2)
+    variance = sample_variance(temperature_c, buffer_power)
+    print(f"held sample: buffer {np.sqrt(buffer_power) * 1e6:.1f} uV rms, "
+          f"with kT/C_H {np.sqrt(variance) * 1e6:.1f} uV rms", flush=True)
+    result["sample"] = input_current(variance, gain)
+
+    result["total"] = combine(result["int"], result["sample"], result["sample"])
+    result["sum"] = float(np.hypot(result["int"], result["reset"]))
     return result
 
 
@@ -87,13 +131,21 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading spectra in {folder}", flush=True)
     try:
-        result = estimate(folder, args.gain)
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        result = estimate(folder, args.gain, temperature)
+    except KeyError:
+        print("error: SIGNOFF_TEMP is not set, so the sample's kT/C_H has no temperature", file=sys.stderr)
+        return 1
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print("note: the figures below are estimates from .noise with the CDS transfer applied, not a clocked noise analysis")
-    for phase in PHASES:
-        print(f"noise_{phase}_pa = {result[phase] * 1e12:.4f}")
+    print("note: every figure below is an estimate from .noise with the CDS transfer applied, not a clocked noise analysis")
+    print("note: noise_pa is the integration phase and the two held samples; noise_reset_pa is what CDS removes, "
+          "and noise_sum_pa adds both phases as Kim et al. do")
+    print(f"noise_int_pa = {result['int'] * 1e12:.4f}")
+    print(f"noise_sample_pa = {result['sample'] * 1e12:.4f}")
+    print(f"noise_reset_pa = {result['reset'] * 1e12:.4f}")
+    print(f"noise_sum_pa = {result['sum'] * 1e12:.4f}")
     print(f"noise_pa = {result['total'] * 1e12:.4f}")
     return 0
 

@@ -73,28 +73,93 @@ def write_spectrum(path, level):
     np.savetxt(path, np.column_stack([freq, np.full_like(freq, level)]))
 
 
-def test_post_script_sums_the_phases(tmp_path, monkeypatch, capsys):
-    for phase, level in (("int", 2e-6), ("reset", 1e-6)):
-        shutil.copy(CASES / "op_good.txt", tmp_path / f"noise_op_{phase}.txt")
-        write_spectrum(tmp_path / f"noise_{phase}.txt", level)
+def test_sample_term_is_kt_over_c():
+    # kT/C of 1 pF at 27 C is 64.4 uV rms
+    assert np.sqrt(noise.sample_variance(27.0, 0.0)) == pytest.approx(64.36e-6, rel=1e-3)
+    # a quieter hold capacitor or a hotter corner changes it as kT/C
+    assert noise.sample_variance(27.0, 0.0, c_hold=0.5e-12) == pytest.approx(2 * noise.sample_variance(27.0, 0.0))
+    assert noise.sample_variance(127.0, 0.0) / noise.sample_variance(27.0, 0.0) == pytest.approx(400.15 / 300.15)
+    # the buffer's power adds to it
+    assert noise.sample_variance(27.0, 1e-8) == pytest.approx(4.142e-9 + 1e-8, rel=1e-3)
+
+
+def test_sample_term_refuses_bad_values():
+    with pytest.raises(ValueError):
+        noise.sample_variance(27.0, -1e-9)
+    with pytest.raises(ValueError):
+        noise.sample_variance(27.0, 0.0, c_hold=0.0)
+    with pytest.raises(ValueError):
+        noise.sample_variance(-300.0, 0.0)
+
+
+def test_band_power_of_white_noise():
+    freq = np.linspace(1.0, 1e6, 1000)
+    assert noise.band_power(freq, np.full_like(freq, 1e-12)) == pytest.approx(1e-6, rel=1e-3)
+    with pytest.raises(ValueError):
+        noise.band_power(freq[::-1], np.full_like(freq, 1e-12))
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-12, 0.04e-12), (0.04e-12, 0.3e-12)])
+def test_combination_in_both_orders(first, second):
+    # 0.3 pA of integration noise and two samples of 0.04 pA, and the same terms exchanged
+    total = noise.combine(first, second, second)
+    assert total == pytest.approx(np.sqrt(first**2 + 2 * second**2), rel=1e-9)
+    assert total > max(first, second)
+    assert noise.combine(0.3e-12, 0.04e-12, 0.1e-12) == pytest.approx(noise.combine(0.3e-12, 0.1e-12, 0.04e-12))
+
+
+def test_combination_refuses_a_negative_term():
+    with pytest.raises(ValueError):
+        noise.combine(0.3e-12, -0.04e-12, 0.04e-12)
+
+
+def write_case(folder, levels, hold_level=0.0, op="op_good.txt"):
+    for phase, level in levels.items():
+        shutil.copy(CASES / op, folder / f"noise_op_{phase}.txt")
+        write_spectrum(folder / f"noise_{phase}.txt", level)
+    if hold_level is not None:
+        write_spectrum(folder / "noise_hold.txt", hold_level)
+
+
+def figures_of(out):
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in out.splitlines() if " = " in line and line.startswith("noise"))}
+
+
+def test_post_script_leaves_the_reset_phase_out(tmp_path, monkeypatch, capsys):
+    write_case(tmp_path, {"int": 2e-6, "reset": 1e-6})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert noise.main(["-n", "10"]) == 0
     out = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and line.startswith("noise"))
-    first = float(figures["noise_int_pa"])
-    second = float(figures["noise_reset_pa"])
+    figures = figures_of(out)
+    first = figures["noise_int_pa"]
+    second = figures["noise_reset_pa"]
     assert first == pytest.approx(2 * second, rel=0.01)
-    assert float(figures["noise_pa"]) == pytest.approx(np.hypot(first, second), rel=1e-3)
+    assert figures["noise_sum_pa"] == pytest.approx(np.hypot(first, second), rel=1e-3)
     # 2 uV/rtHz white over 10 MHz through CDS: sqrt(2 * 4e-12 * 1e7) = 8.9 mV, times 20 fF / 80 us
     assert first == pytest.approx(0.25 * 8.944, rel=0.02)
+    # a silent buffer leaves kT/C_H: 64.4 uV in each sample, 0.0161 pA at n = 10
+    assert figures["noise_sample_pa"] == pytest.approx(0.0161, rel=0.01)
+    assert figures["noise_pa"] == pytest.approx(np.sqrt(first**2 + 2 * 0.0161**2), rel=1e-3)
     assert "estimate" in out
 
 
-def test_post_script_fails_on_bad_operating_point(tmp_path, monkeypatch):
-    for phase in ("int", "reset"):
-        shutil.copy(CASES / "op_vint_off.txt", tmp_path / f"noise_op_{phase}.txt")
-        write_spectrum(tmp_path / f"noise_{phase}.txt", 1e-6)
+def test_post_script_adds_the_buffer(tmp_path, monkeypatch, capsys):
+    # 0.1 uV/rtHz at vi over 10 MHz is 316 uV rms, far above kT/C_H
+    write_case(tmp_path, {"int": 2e-6, "reset": 1e-6}, hold_level=1e-7)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main(["-n", "10"]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    expected = 0.25 * np.sqrt(1e-14 * 1e7 + 4.142e-9) * 1e3
+    assert figures["noise_sample_pa"] == pytest.approx(expected, rel=0.01)
+
+
+def test_post_script_fails_on_bad_operating_point(tmp_path, monkeypatch):
+    write_case(tmp_path, {"int": 1e-6, "reset": 1e-6}, op="op_vint_off.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert noise.main([]) == 1
 
 
@@ -102,4 +167,19 @@ def test_post_script_fails_on_missing_spectrum(tmp_path, monkeypatch):
     for phase in ("int", "reset"):
         shutil.copy(CASES / "op_good.txt", tmp_path / f"noise_op_{phase}.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main([]) == 1
+
+
+def test_post_script_fails_on_missing_hold_spectrum(tmp_path, monkeypatch):
+    write_case(tmp_path, {"int": 1e-6, "reset": 1e-6}, hold_level=None)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main([]) == 1
+
+
+def test_post_script_fails_without_temperature(tmp_path, monkeypatch):
+    write_case(tmp_path, {"int": 1e-6, "reset": 1e-6})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert noise.main([]) == 1
