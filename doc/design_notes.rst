@@ -139,6 +139,24 @@ Low-power cells
    abc picked a low-power isolation cell, which the kit's netlists do not model
    as logic. Synthesis excludes the lpflow cells.
 
+Channel
+-------
+
+Untrimmed error at the corners
+   The three-frame bench read 14.8% at ff_hot in the sign-off run of
+   2026-12-22 (schematic), where the area term of C_F's tolerance alone
+   (-11%) explains 12.4 points. The rest is the MIM edge term. The kit's model
+   computes C = c_a (w + dw)(l + dw), with c_a of 2.0, 1.78 and 2.23 fF/um2 and
+   dw of 0.15, 0.055 and 0.245 um at the typical, low and high corners. For
+   C_F (9.85 um square) that gives 200.0, 174.6 and 227.3 fF, so a reader that
+   divides by the nominal 200 fF reads 14.5% high at ff_hot and 12.0% low at
+   ss_cold. The last 0.3 point at ff_hot is the integrator's gain error
+   (C_tot/C_F of about 5 over an open-loop gain near 70 dB at the fast end).
+   The C1/C2 ratio of the post-amplifier does not contribute at n = 1,
+   because both are ten equal units. Nothing was changed: the channel is
+   meant to be read with a trimmed C_F, and the row for every corner allows
+   the tolerance.
+
 First-cut targets still missed
 ------------------------------
 
