@@ -150,9 +150,10 @@ Untrimmed error at the corners
    dw of 0.15, 0.055 and 0.245 um at the typical, low and high corners. For
    C_F (9.85 um square) that gives 200.0, 174.6 and 227.3 fF, so a reader that
    divides by the nominal 200 fF reads 14.5% high at ff_hot and 12.0% low at
-   ss_cold. The last 0.3 point at ff_hot is the integrator's gain error
-   (C_tot/C_F of about 5 over an open-loop gain near 70 dB at the fast end).
-   The C1/C2 ratio of the post-amplifier does not contribute at n = 1,
+   ss_cold. The last 0.3 point at ff_hot is of the size of the integrator's
+   gain error (1 + C_in/C_F)/A0, which is 0.1 to 0.5% for C_in/C_F near 4 and
+   an open-loop gain between 75 and 61 dB over vint's swing. No run has
+   separated it. The C1/C2 ratio of the post-amplifier does not contribute at n = 1,
    because both are ten equal units. Nothing was changed: the channel is
    meant to be read with a trimmed C_F, and the row for every corner allows
    the tolerance.
