@@ -25,9 +25,7 @@ xbleeda kick vss bleedb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 p
 xbleedb bleedb vss bleedc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbleedc bleedc vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsense kick core vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 8, holds kick near vss once the core runs
-* The kick device pulls the PMOS gate to vss rather than to the core node. A kick into the
-* core node held a false state at ss_cold, 0.12 V below the running core voltage with
-* 0.16 uA per output.
+* The kick pulls the PMOS gate, because a kick into the core node held a false state.
 xkick mirror kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so it cannot hold a false state
 
 * Reference branch at half current
