@@ -32,6 +32,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/integrator_core.toml
 	signoff run signoff/headstage.toml
 
 check: test signoff

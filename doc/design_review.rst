@@ -109,6 +109,103 @@ pair is nearer 16 kHz than 5 kHz, the post-amplifier's bandwidth at n = 10 is
 250 to 450 kHz, and vref must be filtered below 1 kHz for CDS to remove its kT/C
 noise.
 
+Second round: the quieter channel, the crossings and the drawn core
+-------------------------------------------------------------------
+
+The plan for the second step (the noise figure as CDS sees it, a slower and
+quieter post-amplifier, the crossings, the recovery and core_loop benches, and
+the core's layout) was read against the specification, the plan and the landed
+circuit. No simulation was part of that reading. It gave the cases S1 to S5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - S1
+     - A recovery bench judged against the nominal C_F is 15% off at ss_cold
+       and 13% at ff_hot from the tolerance alone, and a first frame of
+       100 pA at n = 10 puts V_f above the S/H buffer's input range.
+     - high
+     - Five frames (0 and 100 pA at n = 1, 30 pA at n = 10, 5 nA at n = 1,
+       100 pA at n = 1), the last judged against the undisturbed 100 pA frame
+       of the same run after the zero frame is subtracted.
+     - @S1@
+   * - S2
+     - At ff_hot with vcmd = 0.65 V, +500 pA takes vint to 0.39 V while the
+       folding node sits at 0.33 V, so the output cascode has about 60 mV and
+       the gain may fall far enough to put nonlinearity near the row.
+     - medium
+     - Linearity runs at the fast corners with vcmd 0.65 V and +500 pA, and at
+       ss_cold with vcmd 0.75 V and -500 pA, with the amplifier's gain at the
+       end of the swing recorded.
+     - @S2@
+   * - S3
+     - V_i and V_f pass through two different buffers, so the difference of
+       their offsets stays in V_f - V_i. About 3.9 mV between them is 9.8 pA at
+       n = 1 referred to the input.
+     - medium
+     - The claim that CDS removes every offset is narrowed to the stages
+       before the S/H. A bench prints the offset between the two samples as an
+       input current, and the zero-frame subtraction removes it.
+     - @S3@
+   * - S4
+     - Once the core is drawn, LVS reads a core schematic that uses ota_fc and
+       tswitch without defining them. Under a layout fault only nets labelled
+       in the top cell can be probed, so a bench that checks series_n, hold_n
+       or mid would stop on a missing vector rather than on its figure.
+     - medium
+     - make joins the three schematics into the one that LVS reads, and the
+       switch nets are labelled in the core's top cell.
+     - @S4@
+   * - S5
+     - A transient cross-check of the noise estimate as forty frames in one
+       process takes about an hour of CPU and pins the rms only to about 11%,
+       while the two readings it must tell apart differ by 32%.
+     - medium
+     - Eight seeded runs of seven frames in parallel, the first frame of each
+       dropped, at tt and ff_hot, outside CI.
+     - Not built yet. It comes with the channel model and stands in the
+       pending list.
+
+Found when the first landing was read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Finding
+     - Fix
+     - Status
+   * - The noise figure added the reset phase through the integration phase's
+       CDS weight (0.745 pA at ff_hot, where the integration phase gives
+       0.57 pA). The reset phase is frozen on C_F and C2 before V_i is held,
+       so it cancels in V_f - V_i.
+     - noise_pa is the integration phase plus the two held samples (kT/C_H
+       and the buffer's output noise, independent in V_i and V_f). The reset
+       phase and the sum of both phases are printed beside it as
+       noise_reset_pa and noise_sum_pa.
+     - @F1@
+   * - The post-amplifier sets the noise: 0.40 of 0.47 pA at tt, 67% of the
+       CDS-weighted power in ota_miller's load mirror, three quarters of it
+       flicker.
+     - A quieter post-amplifier with its own amplifier and a slower n = 10
+       loop.
+     - @F2@
+   * - The README gave 0.548 pA as the tt noise, which was the ss_cold figure.
+     - Every figure quoted in the README names its corner and run.
+     - fixed.
+   * - The untrimmed error at ff_hot was 14.8% where C_F's area tolerance
+       explains 12.4 points.
+     - None needed. The MIM edge term brings C_F to 174.6 fF at the low
+       corner, which explains 14.5 points (design notes, "Untrimmed error at
+       the corners").
+     - explained.
+
 Changes to the architecture
 ---------------------------
 
