@@ -27,7 +27,8 @@ xpair_dummy4 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 
 xcascode_in_a fold_a cascode_in drain_a tail sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ gm/ID 13.5 at L 0.5, ID/W 0.54 uA/um
 xcascode_in_b fold_b cascode_in drain_b tail sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ matched to xcascode_in_a
 xreplica replica replica tail tail sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ gm/ID 12 at L 0.5, ID/W 0.7 uA/um, VSG of the cascodes
-xdrop replica cascode_in vss sky130_fd_pr__res_high_po w=0.35 l=35 $ about 36 kohm, sets the pair VSD at 0.18 V
+xdrop_1 replica drop_mid vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ two segments, 36 kohm as one of l 35
+xdrop_2 drop_mid cascode_in vss sky130_fd_pr__res_high_po w=0.35 l=17.015
 xreplica_sink cascode_in bias_n replica_source vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ two sink fingers, 5 uA
 xreplica_r1 replica_source replica_r1 vss sky130_fd_pr__res_high_po w=1.41 l=18 $ four degeneration units for a quarter current
 xreplica_r2 replica_r1 replica_r2 vss sky130_fd_pr__res_high_po w=1.41 l=18
@@ -67,7 +68,8 @@ xcascode_b out cascode_n fold_b vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=4.0
 * Self-biased cascode mirror
 xpcascode_a load_gate pcascode_gate load_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ gm/ID 14 at L 1, ID/W 0.27 uA/um
 xpcascode_b out pcascode_gate load_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matched to xpcascode_a
-xselfbias load_gate pcascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=45 $ about 46 kohm, 0.25 V at 5.5 uA
+xselfbias_1 load_gate selfbias_mid vss sky130_fd_pr__res_high_po w=0.35 l=22.015 $ two segments, 46 kohm as one of l 45
+xselfbias_2 selfbias_mid pcascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=22.015
 xload_a load_a load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 7 at L 2, ID/W 0.9 uA/um, low gm for noise
 xload_b load_b load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xload_a
 
