@@ -19,13 +19,19 @@ xhold_pa hold_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 
 xhold_pb hold_on series_late hold_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series, twice the inverter PMOS
 
 * Delay each phase by RC
-xseries_r series_on series_rc vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
+xseries_r1 series_on series_r1 vss sky130_fd_pr__res_high_po w=0.35 l=24.275 $ four segments, 100 kohm as one of l 100
+xseries_r2 series_r1 series_r2 vss sky130_fd_pr__res_high_po w=0.35 l=24.275
+xseries_r3 series_r2 series_r3 vss sky130_fd_pr__res_high_po w=0.35 l=24.275
+xseries_r4 series_r3 series_rc vss sky130_fd_pr__res_high_po w=0.35 l=24.275
 xseries_c series_rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, bottom plate on vss
 xseries_d1n series_x series_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xseries_d1p series_x series_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 xseries_d2n series_late series_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xseries_d2p series_late series_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
-xhold_r hold_on hold_rc vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
+xhold_r1 hold_on hold_r1 vss sky130_fd_pr__res_high_po w=0.35 l=24.275 $ four segments, 100 kohm as one of l 100
+xhold_r2 hold_r1 hold_r2 vss sky130_fd_pr__res_high_po w=0.35 l=24.275
+xhold_r3 hold_r2 hold_r3 vss sky130_fd_pr__res_high_po w=0.35 l=24.275
+xhold_r4 hold_r3 hold_rc vss sky130_fd_pr__res_high_po w=0.35 l=24.275
 xhold_c hold_rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, bottom plate on vss
 xhold_d1n hold_x hold_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xhold_d1p hold_x hold_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
