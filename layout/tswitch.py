@@ -28,43 +28,45 @@ DEVICES = {
 }
 
 # One row, left to right: name, device, gate, source, drain; a source on a rail is "vss" or "vdd"
-ROW_N = [
-    ("rst_n", "n042", "rst", "vss", "rst_b"),
-    ("hold_na", "n042", "rst", "vss", "hold_on"),
-    ("hold_nb", "n042", "series_late", "vss", "hold_on"),
-    ("series_na", "n042", "rst_b", "vss", "series_on"),
-    ("series_nb", "n042", "hold_late", "vss", "series_on"),
-    ("series_d1n", "n042", "series_rc", "vss", "series_x"),
-    ("series_d2n", "n042", "series_x", "vss", "series_late"),
-    ("hold_d1n", "n042", "hold_rc", "vss", "hold_x"),
-    ("hold_d2n", "n042", "hold_x", "vss", "hold_late"),
-    ("hold_bn", "n084", "hold_on", "vss", "hold_p"),
-    ("hold_tn", "n084", "hold_p", "vss", "hold_n"),
-    ("series_bn", "n084", "series_on", "vss", "series_p"),
-    ("series_tn", "n084", "series_p", "vss", "series_n"),
-    ("hold_gn", "n100", "hold_n", "vcmd", "mid"),
-    ("outer_n", "nl400", "series_n", "vint", "mid"),
-    ("inner_n", "nl300", "series_n", "mid", "in"),
-    ("dummy_n", "nl150", "series_p", "in", "in"),
-]
-ROW_P = [
+ROW_IN = [
     ("dummy_p", "p225", "series_n", "in", "in"),
     ("inner_p", "p450", "series_p", "in", "mid"),
-    ("outer_p", "pl200", "series_p", "mid", "vint"),
-    ("hold_gp", "p100", "hold_p", "mid", "vcmd"),
-    ("series_tp", "p168", "series_p", "vdd", "series_n"),
-    ("series_bp", "p168", "series_on", "vdd", "series_p"),
-    ("hold_tp", "p168", "hold_p", "vdd", "hold_n"),
-    ("hold_bp", "p168", "hold_on", "vdd", "hold_p"),
-    ("hold_d2p", "p084", "hold_x", "vdd", "hold_late"),
-    ("hold_d1p", "p084", "hold_rc", "vdd", "hold_x"),
-    ("series_d2p", "p084", "series_x", "vdd", "series_late"),
-    ("series_d1p", "p084", "series_rc", "vdd", "series_x"),
-    ("series_pb", "p168", "hold_late", "series_stack", "series_on"),
-    ("series_pa", "p168", "rst_b", "vdd", "series_stack"),
-    ("hold_pb", "p168", "series_late", "hold_stack", "hold_on"),
-    ("hold_pa", "p168", "rst", "vdd", "hold_stack"),
+]
+ROW_N = [
+    ("dummy_n", "nl150", "series_p", "in", "in"),
+    ("inner_n", "nl300", "series_n", "in", "mid"),
+    ("outer_n", "nl400", "series_n", "mid", "vint"),
+    ("hold_gn", "n100", "hold_n", "mid", "vcmd"),
+    ("series_tn", "n084", "series_p", "vss", "series_n"),
+    ("series_bn", "n084", "series_on", "vss", "series_p"),
+    ("hold_tn", "n084", "hold_p", "vss", "hold_n"),
+    ("hold_bn", "n084", "hold_on", "vss", "hold_p"),
+    ("hold_d2n", "n042", "hold_x", "vss", "hold_late"),
+    ("hold_d1n", "n042", "hold_rc", "vss", "hold_x"),
+    ("series_d2n", "n042", "series_x", "vss", "series_late"),
+    ("series_d1n", "n042", "series_rc", "vss", "series_x"),
+    ("series_nb", "n042", "hold_late", "vss", "series_on"),
+    ("series_na", "n042", "rst_b", "vss", "series_on"),
+    ("hold_nb", "n042", "series_late", "vss", "hold_on"),
+    ("hold_na", "n042", "rst", "vss", "hold_on"),
+    ("rst_n", "n042", "rst", "vss", "rst_b"),
+]
+ROW_P = [
     ("rst_p", "p084", "rst", "vdd", "rst_b"),
+    ("hold_pa", "p168", "rst", "vdd", "hold_stack"),
+    ("hold_pb", "p168", "series_late", "hold_stack", "hold_on"),
+    ("series_pa", "p168", "rst_b", "vdd", "series_stack"),
+    ("series_pb", "p168", "hold_late", "series_stack", "series_on"),
+    ("series_d1p", "p084", "series_rc", "vdd", "series_x"),
+    ("series_d2p", "p084", "series_x", "vdd", "series_late"),
+    ("hold_d1p", "p084", "hold_rc", "vdd", "hold_x"),
+    ("hold_d2p", "p084", "hold_x", "vdd", "hold_late"),
+    ("hold_bp", "p168", "hold_on", "vdd", "hold_p"),
+    ("hold_tp", "p168", "hold_p", "vdd", "hold_n"),
+    ("series_bp", "p168", "series_on", "vdd", "series_p"),
+    ("series_tp", "p168", "series_p", "vdd", "series_n"),
+    ("hold_gp", "p100", "hold_p", "mid", "vcmd"),
+    ("outer_p", "pl200", "series_p", "mid", "vint"),
 ]
 
 # Channel tracks above the row, bottom first
@@ -84,14 +86,14 @@ def track_y(net):
 def draw_row(top, devices, stubs):
     """Every device with its diffusion top on y = 0, gates out to the left, pads up to the tracks."""
     x = 0.0
-    placed = {"n": [], "p": []}
-    for kind, row in (("n", ROW_N), ("p", ROW_P)):
+    placed = {"in": [], "n": [], "p": []}
+    for kind, row in (("in", ROW_IN), ("n", ROW_N), ("p", ROW_P)):
         for name, key, gate, source, drain in row:
             device = devices[key]
             x += -device.bbox[0]
             unit = top.place(device, x, -device.diff[3])
             placed[kind].append(unit)
-            x += device.bbox[2] + GAP
+            x += device.bbox[2] + (GAP if kind != "in" or name != ROW_IN[-1][0] else 1.2)
             strips = unit.strips()
             contact = unit.gates()[0]
             gy = (contact[1] + contact[3]) / 2
@@ -129,18 +131,29 @@ def build(devices=None):
     placed = draw_row(top, devices, stubs)
     ports = {}
 
-    # Rails with their taps; the well over the PMOS half
+    # Rails with their taps, and a well each for the inner PMOS and the logic PMOS
     n_left, n_right = placed["n"][0].bbox[0], placed["n"][-1].bbox[2]
-    p_left, p_right = placed["p"][0].bbox[0], placed["p"][-1].bbox[2]
-    logic_end = placed["n"][12].bbox[2]
-    top.tap("p", (n_left, RAIL - 0.5, logic_end, RAIL))
-    top.tap("p", (logic_end, RAIL - 0.5, n_right, RAIL), metal=False)
-    top.tap("n", (p_left + 0.2, RAIL - 0.5, p_right, RAIL))
+    logic_start = placed["n"][4].bbox[0]
+    top.tap("p", (n_left, RAIL - 0.5, logic_start, RAIL), metal=False)
+    top.tap("p", (logic_start, RAIL - 0.5, n_right, RAIL))
     top.merge("nsdm", placed["n"])
-    top.merge("psdm", placed["p"])
-    top.rect("nwell", (p_left - 0.2, RAIL - 0.7, p_right + 0.18, max(p.bbox[3] for p in placed["p"])))
-    ports["vss"] = (n_left, RAIL - 0.5, logic_end, RAIL)
-    ports["vdd"] = (placed["p"][4].bbox[0], RAIL - 0.5, p_right, RAIL)
+    ports["vss"] = (logic_start, RAIL - 0.5, n_right, RAIL)
+    for group in ("in", "p"):
+        left, right = placed[group][0].bbox[0], placed[group][-1].bbox[2]
+        top.tap("n", (left + 0.2, RAIL - 0.5, right - 0.2, RAIL))
+        top.merge("psdm", placed[group])
+        top.rect("nwell", (left - 0.2, RAIL - 0.7, right + 0.2, max(p.bbox[3] for p in placed[group])))
+        ports[f"vdd_{group}"] = (left + 0.2, RAIL - 0.5, right - 0.2, RAIL)
+    ports["vdd"] = ports["vdd_p"]
+    n_left = logic_start
+
+    # Inner PMOS well to the logic PMOS rail, under the rails on met2
+    floor = RAIL - 2.0
+    for rail in (ports["vdd_in"], ports["vdd_p"]):
+        x = rail[0] + 0.5
+        top.rect("met1", (x - 0.25, floor - 0.25, x + 0.25, RAIL - 0.5))
+        top.via("met1", "met2", (x - 0.25, floor - 0.25, x + 0.25, floor + 0.25))
+    top.hwire("met2", ports["vdd_in"][0] + 0.25, ports["vdd_p"][0] + 0.75, floor, 0.5)
 
     # Stubs up to the tracks; in goes on past them
     spans = {}
