@@ -3,9 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid sequencer lvs test signoff check frames clean
+.PHONY: all gmid sequencer lvs layout layout-plot test signoff check frames clean
 
-all: gmid sequencer lvs
+all: gmid sequencer lvs layout
 
 gmid: $(BUILD)/gmid/pfet_01v8_lvt_tt.csv
 
@@ -27,6 +27,17 @@ lvs: $(BUILD)/lvs/integrator_core.spice
 $(BUILD)/lvs/integrator_core.spice: cells/ota_fc.spice cells/tswitch.spice cells/integrator_core.spice
 	mkdir -p $(BUILD)/lvs
 	cat $^ > $@
+
+# Draw the core from the kit's generated devices
+LAYOUT := layout/devices.py layout/ota_fc.py layout/tswitch.py layout/integrator_core.py
+
+layout: $(BUILD)/gds/integrator_core.gds
+
+$(BUILD)/gds/integrator_core.gds: $(LAYOUT)
+	$(PYTHON) -m layout.integrator_core $@
+
+layout-plot: layout
+	$(PYTHON) -m layout.plot $(BUILD)/gds/integrator_core.gds integrator_core doc/integrator_core_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -139,6 +139,26 @@ Low-power cells
    abc picked a low-power isolation cell, which the kit's netlists do not model
    as logic. Synthesis excludes the lpflow cells.
 
+Integrator core layout
+----------------------
+
+Resistor length in LVS
+   The 100 um delay resistors, the 45 um self-bias resistor and the 35 um drop
+   resistor are too long to draw straight, so they are drawn as series
+   segments. LVS merges the segments and compares their summed length, and
+   each segment's heads add about 720 ohm, so a drawn total of the schematic's
+   length would read 2 to 3% high. The cell files now list the segments, each
+   a little shorter (for example four of 24.275 um for 100 um), which keeps the
+   resistance equal at tt. core_loop on the schematic still gives 63.7, 67.6
+   and 58.8 deg at tt, ss_cold and ff_hot.
+
+MIM plate contacts
+   The first contacts to the T-switch's delay capacitors put a met3 via 0.5 um
+   from the bottom plate, where the kit's deck asks for 1.2 um (capm.2b_a) and
+   Magic for 1.34 um from the top plate (capm.11). The top plates now reach out
+   on met4 for 1.6 um before they drop to met3, and C_F's top plate rises to
+   the in track the same way.
+
 First-cut targets still missed
 ------------------------------
 
