@@ -26,7 +26,8 @@ gates to the T-switch's inner gates. C_F (9.85 by 9.85 um) sits under that
 track between the pair and the T-switch, with its top plate raised to the
 track on met4 and its bottom plate joined to vint. The T-switch is one row of
 devices under a channel of met3 tracks, with its in devices at the end next to
-C_F and its delay resistors and capacitors beyond the row. The four load units
+C_F and its delay resistors and capacitors beyond the row. Its two groups of
+PMOS each have an n-well ring at vdd. The four load units
 are at the far right, and a p-tap ring at vss surrounds the whole core.
 
 Ports
@@ -102,10 +103,10 @@ the GDS that this commit builds.
      - match
      - the same run
    * - Area
-     - 30037 um2 (150.8 by 199.2 um)
+     - 30595 um2 (153.6 by 199.2 um)
      - the same run
    * - core_pm, at least 55 deg
-     - 62.5 (tt), 66.6 (ss_cold), 57.7 (ff_hot)
+     - 62.5 (tt), 66.6 (ss_cold), 57.6 (ff_hot)
      - `signoff sim signoff/integrator_core.toml core_loop --corner NAME`
 
 The same bench on the schematic (`--schematic`) gives 63.7, 67.6 and 58.8 deg.

@@ -22,8 +22,8 @@ VINT_X = 96.5
 VCMD_X = 41.5
 VDD_X = 50.0
 
-# Substrate ring, outer edge, and the pins' rows
-RING = (-23.0, -143.5, 127.5, 55.5)
+# Substrate ring, outer edge (the right one follows the T-switch), and the pins' rows
+RING = (-23.0, -143.5, None, 55.5)
 RING_WIDTH = 1.0
 VDD_PIN_Y = -80.0
 VINT_PIN_Y = -14.5
@@ -41,7 +41,11 @@ def build():
     top.cell.add(gdstk.Reference(switch.cell, SWITCH))
     switch_ports = {net: shift(rect, SWITCH) for net, rect in switch_ports.items()}
     capacitors = generate(CAPACITORS, "build/layout/integrator_core")
-    left, bottom, right, upper = RING
+
+    # Ring just clear of the T-switch on the right
+    left, bottom, _, upper = RING
+    right = round(switch.cell.bounding_box()[1][0] + SWITCH[0] + 2.0, 1)
+    ring = (left, bottom, right, upper)
 
     # in: the OTA's track on to the pin, C_F's top plate and the T-switch's inner gates
     top.hwire("met3", left, switch_ports["in"][2], IN_Y, 0.6)
@@ -112,7 +116,7 @@ def build():
     top.pin("vdd", "met2", (left, VDD_PIN_Y - 0.25, left + RING_WIDTH, VDD_PIN_Y + 0.25))
 
     # vss: the substrate ring, joined by the OTA's lines and the T-switch's floor line
-    top.ring("p", RING, RING_WIDTH)
+    top.ring("p", ring, RING_WIDTH)
     top.hwire("met2", left, ota_fc.VSS_X, ota_fc.VSS_Y, 0.4)
     top.via("met1", "met2", (left, ota_fc.VSS_Y - 0.2, left + RING_WIDTH, ota_fc.VSS_Y + 0.2))
     top.hwire("met1", left + RING_WIDTH / 2, ota_fc.VSS_X, -66.6, 0.5)

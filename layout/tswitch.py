@@ -75,6 +75,7 @@ TRACKS = ["rst", "rst_b", "series_stack", "hold_stack", "series_x", "hold_x", "s
           "series_on", "hold_on", "series_rc", "hold_rc"]
 TRACK_BOTTOM, TRACK_PITCH, TRACK_WIDTH = 1.3, 0.7, 0.37
 GAP = 0.45
+RING_ROOM = 2.15
 RAIL = -5.6
 IN_Y = TRACK_BOTTOM + len(TRACKS) * TRACK_PITCH + 0.5
 
@@ -88,12 +89,13 @@ def draw_row(top, devices, stubs):
     x = 0.0
     placed = {"in": [], "n": [], "p": []}
     for kind, row in (("in", ROW_IN), ("n", ROW_N), ("p", ROW_P)):
+        x += RING_ROOM
         for name, key, gate, source, drain in row:
             device = devices[key]
             x += -device.bbox[0]
             unit = top.place(device, x, -device.diff[3])
             placed[kind].append(unit)
-            x += device.bbox[2] + (GAP if kind != "in" or name != ROW_IN[-1][0] else 1.2)
+            x += device.bbox[2] + GAP
             strips = unit.strips()
             contact = unit.gates()[0]
             gy = (contact[1] + contact[3]) / 2
@@ -131,7 +133,7 @@ def build(devices=None):
     placed = draw_row(top, devices, stubs)
     ports = {}
 
-    # Rails with their taps, and a well each for the inner PMOS and the logic PMOS
+    # Substrate rail under the NMOS, an n-well ring at vdd round each group of PMOS
     n_left, n_right = placed["n"][0].bbox[0], placed["n"][-1].bbox[2]
     logic_start = placed["n"][4].bbox[0]
     top.tap("p", (n_left, RAIL - 0.5, logic_start, RAIL), metal=False)
@@ -139,11 +141,11 @@ def build(devices=None):
     top.merge("nsdm", placed["n"])
     ports["vss"] = (logic_start, RAIL - 0.5, n_right, RAIL)
     for group in ("in", "p"):
-        left, right = placed[group][0].bbox[0], placed[group][-1].bbox[2]
-        top.tap("n", (left + 0.2, RAIL - 0.5, right - 0.2, RAIL))
+        left, right = placed[group][0].bbox[0] - 1.1, placed[group][-1].bbox[2] + 1.1
+        top.ring("n", (left, RAIL - 0.5, right, 1.4), 0.5)
         top.merge("psdm", placed[group])
-        top.rect("nwell", (left - 0.2, RAIL - 0.7, right + 0.2, max(p.bbox[3] for p in placed[group])))
-        ports[f"vdd_{group}"] = (left + 0.2, RAIL - 0.5, right - 0.2, RAIL)
+        top.rect("nwell", (left - 0.18, RAIL - 0.68, right + 0.18, 1.58))
+        ports[f"vdd_{group}"] = (left, RAIL - 0.5, right, RAIL)
     ports["vdd"] = ports["vdd_p"]
     n_left = logic_start
 
