@@ -56,6 +56,11 @@ def rect_of(polygon):
     return (snap(x0), snap(y0), snap(x1), snap(y1))
 
 
+def box(x, y, width, height):
+    """Rectangle of the given size centred on (x, y)."""
+    return (x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
 def center(rect):
     return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
 

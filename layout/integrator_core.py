@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 from layout import ota_fc, tswitch
-from layout.devices import LAYERS, Drawing, generate
+from layout.devices import Drawing, box, generate
 
 CAPACITORS = {
     "feedback": ("sky130_fd_pr__cap_mim_m3_1", {"w": 9.85, "l": 9.85}),
@@ -89,7 +89,7 @@ def build():
     vcmd = switch_ports["vcmd"]
     y = (vcmd[1] + vcmd[3]) / 2
     top.rect("met3", (VCMD_X - 0.2, vcmd[1], vcmd[0] + 0.5, vcmd[3]))
-    top.via("met2", "met3", (VCMD_X - 0.2, y - 0.185, VCMD_X + 0.2, y + 0.185))
+    top.via("met2", "met3", box(VCMD_X, y, 0.4, 0.37))
     top.vwire("met2", VCMD_X, ota_fc.VCMD_TRACK, y, 0.4)
     top.hwire("met2", left, VCMD_X + 0.2, ota_fc.VCMD_TRACK, 0.5)
     top.pin("vcmd", "met2", (left, ota_fc.VCMD_TRACK - 0.25, left + RING_WIDTH, ota_fc.VCMD_TRACK + 0.25))

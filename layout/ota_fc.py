@@ -2,7 +2,7 @@
 
 import sys
 
-from layout.devices import Drawing, generate, span
+from layout.devices import Drawing, box, generate, span
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -132,16 +132,16 @@ def draw_pair(top, devices):
     low = PAIR_LOWER - 7.64
     for leg, end in zip((IN_LEFT, IN_RIGHT), (-0.35, PAIR_RIGHT + 0.35)):
         top.vwire("met3", leg[0], low - 0.2, IN_TRACK, 0.6)
-        top.via("met1", "met3", (end - 0.25, low - 0.19, end + 0.25, low + 0.19))
+        top.via("met1", "met3", box(end, low, 0.5, 0.38))
         top.hwire("met3", leg[0], end, low, 0.38)
     ports["in"] = track
 
     # vcmd: legs inside those of in, joined under the lower row
     high = PAIR_UPPER + 7.64
     for x in VCMD_X:
-        top.via("met1", "met2", (x - 0.25, high - 0.19, x + 0.25, high + 0.19))
+        top.via("met1", "met2", box(x, high, 0.5, 0.38))
         top.vwire("met2", x, VCMD_TRACK - 0.25, high + 0.19, 0.5)
-    top.via("met1", "met2", (PAIR_CENTER - 0.25, low - 0.19, PAIR_CENTER + 0.25, low + 0.19))
+    top.via("met1", "met2", box(PAIR_CENTER, low, 0.5, 0.38))
     top.vwire("met2", PAIR_CENTER, VCMD_TRACK, low, 0.5)
     ports["vcmd"] = (VCMD_X[0] - 0.25, VCMD_TRACK - 0.25, VCMD_X[1] + 0.25, VCMD_TRACK + 0.25)
     top.rect("met2", ports["vcmd"])
@@ -182,7 +182,7 @@ def draw_cascode_in(top, devices):
 
     # Tail from the pair's strap
     strap_y = (PAIR_LOWER + PAIR_UPPER) / 2
-    top.via("met1", "met3", (TAIL_X - 0.25, strap_y - 0.23, TAIL_X + 0.25, strap_y + 0.23))
+    top.via("met1", "met3", box(TAIL_X, strap_y, 0.5, 0.46))
     top.vwire("met3", TAIL_X, bar[1], strap_y, 0.5)
     return ports
 
@@ -217,11 +217,11 @@ def draw_sinks(top, devices):
         for row, side, x in jogs:
             bar = sources[(row, side)]
             top.rect("met1", (x - 0.13, min(bar[1], y - 0.16), x + 0.13, max(bar[3], y + 0.16)))
-            top.via("met1", "met2", (x - 0.13, y - 0.16, x + 0.13, y + 0.16))
+            top.via("met1", "met2", box(x, y, 0.26, 0.32))
         right = max(x for _, _, x in jogs)
         top.hwire("met2", line - 0.25, right + 0.13, y, 0.32)
         resistor = top.place(devices["degen"], line, y - 10.0)
-        top.via("met1", "met2", (line - 0.25, y - 0.16, line + 0.25, y + 0.16))
+        top.via("met1", "met2", box(line, y, 0.5, 0.32))
         ports[f"degen_{'a' if y == SOURCE_A_Y else 'b'}"] = resistor.heads()[0]
 
     # Substrate taps in the gap and under the lower row, for latch-up
@@ -254,7 +254,7 @@ def draw_cascodes(top, devices):
     bar = span(sources["B"])
     top.via("met1", "met3", (FOLD_B_X - 0.25, bar[1] - 0.03, FOLD_B_X + 0.25, bar[3] + 0.03))
     top.vwire("met3", FOLD_B_X, bar[1], CASCODE_IN_Y + 0.2, 0.5)
-    top.via("met2", "met3", (FOLD_A_X - 0.25, FOLD_A_Y - 0.2, FOLD_A_X + 0.25, FOLD_A_Y + 0.2))
+    top.via("met2", "met3", box(FOLD_A_X, FOLD_A_Y, 0.5, 0.4))
     top.vwire("met3", FOLD_A_X, FOLD_A_Y - 0.2, CASCODE_IN_Y + 0.2, 0.5)
     ends = [CASCODE_X[0], CASCODE_X[3]]
     top.hwire("met2", ends[0] - 0.25, ends[1] + 0.25, FOLD_A_Y, 0.4)
@@ -287,13 +287,13 @@ def draw_loads(top, devices):
 
     # Gate from the A cascode's drain, output from the B one
     y = (gate[1] + gate[3]) / 2
-    top.via("met1", "met3", (PCASCODE_GATE_X - 0.25, y - 0.19, PCASCODE_GATE_X + 0.25, y + 0.19))
+    top.via("met1", "met3", box(PCASCODE_GATE_X, y, 0.5, 0.38))
     top.vwire("met3", PCASCODE_GATE_X, y - 0.19, -61.1, 0.5)
     top.via("met2", "met3", (PCASCODE_GATE_X - 0.25, -61.3, PCASCODE_GATE_X + 0.25, -60.9))
     top.vwire("met3", OUT_X, span(bars["B"])[1], -63.9, 0.5)
     for y in (-63.9, (span(bars["B"])[1] + span(bars["B"])[3]) / 2):
-        top.via("met2", "met3", (OUT_X - 0.25, y - 0.2, OUT_X + 0.25, y + 0.2))
-    top.via("met2", "met3", (OUT_X - 0.25, OUT_Y - 0.2, OUT_X + 0.25, OUT_Y + 0.2))
+        top.via("met2", "met3", box(OUT_X, y, 0.5, 0.4))
+    top.via("met2", "met3", box(OUT_X, OUT_Y, 0.5, 0.4))
     ports["out"] = (-20.0, OUT_Y - 0.2, OUT_X + 0.25, OUT_Y + 0.2)
     top.rect("met2", ports["out"])
 
@@ -308,7 +308,7 @@ def draw_loads(top, devices):
         drain = terminal["drain"]
         cx = (drain[0] + drain[2]) / 2
         for y in (line, (drain[1] + drain[3]) / 2):
-            top.via("met2", "met3", (cx - 0.25, y - 0.2, cx + 0.25, y + 0.2))
+            top.via("met2", "met3", box(cx, y, 0.5, 0.4))
         top.vwire("met3", cx, drain[1], line + 0.2, 0.5)
         top.hwire("met2", min(cx, 7.5) - 0.25, cx + 0.25, line, 0.32)
         ports[f"vdd_{x}"] = terminal["source"]
@@ -316,7 +316,7 @@ def draw_loads(top, devices):
         for source in sources[side]:
             x = (source[0] + source[2]) / 2
             top.rect("met1", (x - 0.13, line - 0.16, x + 0.13, source[3]))
-            top.via("met1", "met2", (x - 0.13, line - 0.16, x + 0.13, line + 0.16))
+            top.via("met1", "met2", box(x, line, 0.26, 0.32))
     top.hwire("met2", PCASCODE_X[0] - 0.9, PCASCODE_X[3] - 0.4, LOAD_A_Y, 0.32)
     top.hwire("met2", PCASCODE_X[1] - 0.9, LOAD_X[1] + 1.4, LOAD_B_Y, 0.32)
     top.merge("psdm", loads)
@@ -325,7 +325,7 @@ def draw_loads(top, devices):
     y = (load_gate[1] + load_gate[3]) / 2
     top.via("met1", "met3", (LOAD_GATE_X - 0.25, y - 0.17, LOAD_GATE_X + 0.25, y + 0.21))
     y_bar = (load_gate_bar[1] + load_gate_bar[3]) / 2
-    top.via("met2", "met3", (LOAD_GATE_X - 0.25, y_bar - 0.2, LOAD_GATE_X + 0.25, y_bar + 0.2))
+    top.via("met2", "met3", box(LOAD_GATE_X, y_bar, 0.5, 0.4))
     top.vwire("met3", LOAD_GATE_X, y - 0.17, y_bar + 0.2, 0.5)
 
     # Self-bias resistor in two segments, joined at the bottom
@@ -337,7 +337,7 @@ def draw_loads(top, devices):
     top.hwire("met1", SELFBIAS_X[1] - 0.125, LOAD_GATE_RISE_X, -61.1, 0.4)
     top.via("met1", "met3", (LOAD_GATE_RISE_X - 0.25, -61.33, LOAD_GATE_RISE_X + 0.25, -60.87))
     top.vwire("met3", LOAD_GATE_RISE_X, y_bar, -61.1, 0.5)
-    top.via("met2", "met3", (LOAD_GATE_RISE_X - 0.25, y_bar - 0.2, LOAD_GATE_RISE_X + 0.25, y_bar + 0.2))
+    top.via("met2", "met3", box(LOAD_GATE_RISE_X, y_bar, 0.5, 0.4))
     top.hwire("met2", load_gate_bar[2], LOAD_GATE_RISE_X, y_bar, 0.32)
     return ports
 
@@ -374,7 +374,7 @@ def draw_bias(top, devices):
     drain = terminals["diode"]["drain"]
     x = drain[0] + 0.13
     top.vwire("met2", x, drain[1], y_ib + 0.16, 0.26)
-    top.via("met1", "met2", (x - 0.13, y_ib - 0.16, x + 0.13, y_ib + 0.16))
+    top.via("met1", "met2", box(x, y_ib, 0.26, 0.32))
     top.via("met1", "met2", (WELL[0] + 1.0, y_ib - 0.16, WELL[0] + 1.5, y_ib + 0.16))
     ports["ib"] = (-20.0, y_ib - 0.2, WELL[0] + 1.5, y_ib + 0.2)
     top.rect("met2", ports["ib"])
@@ -409,12 +409,12 @@ def draw_bias(top, devices):
     y_ref = (references["ref_cascode_1"]["drain"][1] + references["ref_cascode_1"]["drain"][3]) / 2
     drain = terminals["mirror_n"]["drain"]
     top.vwire("met2", MIRROR_N_X, drain[1], y_ref - 0.16, 0.5)
-    top.via("met1", "met2", (MIRROR_N_X - 0.25, y_n - 0.13, MIRROR_N_X + 0.25, y_n + 0.13))
+    top.via("met1", "met2", box(MIRROR_N_X, y_n, 0.5, 0.26))
     top.hwire("met2", MIRROR_N_X - 0.25, REF_CASCODE_X[0], y_ref, 0.32)
     drain = terminals["mirror_c"]["drain"]
     x = (drain[0] + drain[2]) / 2
     top.vwire("met2", x, drain[1], y_n - 0.13, 0.5)
-    top.via("met1", "met2", (x - 0.25, y_n - 0.13, x + 0.25, y_n + 0.13))
+    top.via("met1", "met2", box(x, y_n, 0.5, 0.26))
     top.tap("p", (REPLICA_SINK_X - 4.5, -108.9, CASCODE_BIAS_X + 1.4, -108.4), metal=False)
 
     # Reference drain: sink_ref's drain to the cascode's joined sources
@@ -430,6 +430,7 @@ def draw_bias(top, devices):
                ("ref", 4, SINK_REF_X - 4.2, references["sink_ref"]["source"]),
                ("cbias", 8, None, references["cascode_bias"]["source"]))
     tops = {}
+    bank = []
     for name, count, start, source in strings:
         if start is not None:
             x = start
@@ -460,7 +461,7 @@ def draw_bias(top, devices):
     for name in tops:
         last = tops[name]
         cx = (last[0] + last[2]) / 2
-        top.via("met1", "met2", (cx - 0.25, VSS_Y - 0.16, cx + 0.25, VSS_Y + 0.16))
+        top.via("met1", "met2", box(cx, VSS_Y, 0.5, 0.32))
     # Degeneration ends of the sinks
     top.hwire("met1", -20.0, DEGEN_X[0] + 0.4, -66.6, 0.5)
     ports["vss"] = (-20.0, VSS_Y - 0.2, max((t[0] + t[2]) / 2 for t in tops.values()) + 0.25, VSS_Y + 0.2)
@@ -472,23 +473,23 @@ def draw_bias(top, devices):
     top.rect("met1", span([heads[0][0], heads[1][0]]))
     for segment, net, y in ((heads[0][1], "replica", -120.0), (heads[1][1], "cascode_in", -118.9)):
         cx = (segment[0] + segment[2]) / 2
-        top.via("met1", "met3", (cx - 0.25, y - 0.2, cx + 0.25, y + 0.2))
+        top.via("met1", "met3", box(cx, y, 0.5, 0.4))
         top.hwire("met3", cx - 0.25, BUS[net] + 0.25, y, 0.4)
-        top.via("met2", "met3", (BUS[net] - 0.25, y - 0.2, BUS[net] + 0.25, y + 0.2))
+        top.via("met2", "met3", box(BUS[net], y, 0.5, 0.4))
         ports[f"{net}_bottom"] = y
 
     # Links to the bus on the right
     drain = references["replica_sink"]["drain"]
     y = (drain[1] + drain[3]) / 2
     x = (drain[0] + drain[2]) / 2
-    top.via("met2", "met3", (x - 0.25, y - 0.2, x + 0.25, y + 0.2))
+    top.via("met2", "met3", box(x, y, 0.5, 0.4))
     top.hwire("met3", x - 0.25, BUS["cascode_in"] + 0.25, y, 0.4)
-    top.via("met2", "met3", (BUS["cascode_in"] - 0.25, y - 0.2, BUS["cascode_in"] + 0.25, y + 0.2))
-    top.via("met2", "met3", (MIRROR_N_X - 0.25, BIAS_N_LINK_Y - 0.2, MIRROR_N_X + 0.25, BIAS_N_LINK_Y + 0.2))
+    top.via("met2", "met3", box(BUS["cascode_in"], y, 0.5, 0.4))
+    top.via("met2", "met3", box(MIRROR_N_X, BIAS_N_LINK_Y, 0.5, 0.4))
     top.hwire("met3", MIRROR_N_X - 0.25, BUS["bias_n"] + 0.25, BIAS_N_LINK_Y, 0.4)
-    top.via("met2", "met3", (BUS["bias_n"] - 0.25, BIAS_N_LINK_Y - 0.2, BUS["bias_n"] + 0.25, BIAS_N_LINK_Y + 0.2))
+    top.via("met2", "met3", box(BUS["bias_n"], BIAS_N_LINK_Y, 0.5, 0.4))
     top.hwire("met1", cascode_n[2], BUS["cascode_n"] + 0.25, y_n, 0.3)
-    top.via("met1", "met2", (BUS["cascode_n"] - 0.25, y_n - 0.16, BUS["cascode_n"] + 0.25, y_n + 0.16))
+    top.via("met1", "met2", box(BUS["cascode_n"], y_n, 0.5, 0.32))
     return ports
 
 
@@ -504,22 +505,22 @@ def draw_bus(top, ports):
     for strap in ports["bias_n"]:
         y = (strap[1] + strap[3]) / 2
         top.rect("met1", (strap[2] - 0.1, strap[1], BUS["bias_n"] + 0.25, strap[3]))
-        top.via("met1", "met2", (BUS["bias_n"] - 0.25, y - 0.16, BUS["bias_n"] + 0.25, y + 0.16))
+        top.via("met1", "met2", box(BUS["bias_n"], y, 0.5, 0.32))
 
     # NMOS cascode gates
     strap = ports["cascode_n"]
     y = (strap[1] + strap[3]) / 2
     top.rect("met1", (strap[2] - 0.1, strap[1], BUS["cascode_n"] + 0.25, strap[3]))
-    top.via("met1", "met2", (BUS["cascode_n"] - 0.25, y - 0.16, BUS["cascode_n"] + 0.25, y + 0.16))
+    top.via("met1", "met2", box(BUS["cascode_n"], y, 0.5, 0.32))
 
     # Pair cascode gates: met2 past the tail column, met3 across the bus
     strap = ports["cascode_in"]
     x = strap[2] - 0.3
-    top.via("met1", "met2", (x - 0.13, y_ci - 0.16, x + 0.13, y_ci + 0.16))
+    top.via("met1", "met2", box(x, y_ci, 0.26, 0.32))
     top.hwire("met2", x - 0.13, 30.25, y_ci, 0.32)
     top.via("met2", "met3", (30.0 - 0.25, y_ci - 0.2, 30.0 + 0.25, y_ci + 0.2))
     top.hwire("met3", 29.75, BUS["cascode_in"] + 0.25, y_ci, 0.4)
-    top.via("met2", "met3", (BUS["cascode_in"] - 0.25, y_ci - 0.2, BUS["cascode_in"] + 0.25, y_ci + 0.2))
+    top.via("met2", "met3", box(BUS["cascode_in"], y_ci, 0.5, 0.4))
 
     # Replica drain
     drain = ports["replica"]
@@ -541,7 +542,7 @@ def build():
 
     # vss spine at the left edge, tied to the substrate
     top.vwire("met1", VSS_X, VSS_Y - 0.2, -66.35, 0.5)
-    top.via("met1", "met2", (VSS_X - 0.25, VSS_Y - 0.16, VSS_X + 0.25, VSS_Y + 0.16))
+    top.via("met1", "met2", box(VSS_X, VSS_Y, 0.5, 0.32))
     top.tap("p", (VSS_X - 0.25, -110.0, VSS_X + 0.25, -75.0))
     return top, ports
 

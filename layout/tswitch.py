@@ -2,7 +2,7 @@
 
 import sys
 
-from layout.devices import Drawing, generate, span
+from layout.devices import Drawing, box, generate, span
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -103,7 +103,7 @@ def draw_row(top, devices, stubs):
             # Gate: met1 out to the left, then up on met2
             gx = strips[0][0] - 0.4
             top.rect("met1", (gx - 0.13, contact[1], contact[2], contact[3]))
-            top.via("met1", "met2", (gx - 0.13, gy - 0.16, gx + 0.13, gy + 0.16))
+            top.via("met1", "met2", box(gx, gy, 0.26, 0.32))
             stubs.append((gate, gx, gy - 0.16))
 
             # Source and drain: pads at the strip middles, a rail source straight down on met1;
@@ -112,7 +112,7 @@ def draw_row(top, devices, stubs):
             if source == drain:
                 ym = (strips[1][1] + strips[1][3]) / 2
                 sx = (strips[1][0] + strips[1][2]) / 2
-                top.via("met1", "met2", (sx - 0.13, ym - 0.16, sx + 0.13, ym + 0.16))
+                top.via("met1", "met2", box(sx, ym, 0.26, 0.32))
                 top.rect("met2", (strips[0][0] - 0.015, ym - 0.16, strips[1][2] + 0.015, ym + 0.16))
                 pads = pads[:1]
             for strip, net in pads:
@@ -121,7 +121,7 @@ def draw_row(top, devices, stubs):
                     top.rect("met1", (strip[0], RAIL, strip[2], strip[3]))
                     continue
                 ym = (strip[1] + strip[3]) / 2
-                top.via("met1", "met2", (sx - 0.13, ym - 0.16, sx + 0.13, ym + 0.16))
+                top.via("met1", "met2", box(sx, ym, 0.26, 0.32))
                 stubs.append((net, sx, ym - 0.16))
     return placed
 
@@ -154,7 +154,7 @@ def build(devices=None):
     for rail in (ports["vdd_in"], ports["vdd_p"]):
         x = rail[0] + 0.5
         top.rect("met1", (x - 0.25, floor - 0.25, x + 0.25, RAIL - 0.5))
-        top.via("met1", "met2", (x - 0.25, floor - 0.25, x + 0.25, floor + 0.25))
+        top.via("met1", "met2", box(x, floor, 0.5, 0.5))
     top.hwire("met2", ports["vdd_in"][0] + 0.25, ports["vdd_p"][0] + 0.75, floor, 0.5)
 
     # Stubs up to the tracks; in goes on past them
@@ -162,12 +162,12 @@ def build(devices=None):
     for net, x, y in stubs:
         if net == "in":
             top.vwire("met2", x, y, IN_Y + 0.2, 0.26)
-            top.via("met2", "met3", (x - 0.165, IN_Y - 0.2, x + 0.165, IN_Y + 0.2))
+            top.via("met2", "met3", box(x, IN_Y, 0.33, 0.4))
             spans.setdefault(net, []).append(x)
             continue
         ty = track_y(net)
         top.vwire("met2", x, y, ty, 0.26)
-        top.via("met2", "met3", (x - 0.165, ty - 0.185, x + 0.165, ty + 0.185))
+        top.via("met2", "met3", box(x, ty, 0.33, 0.37))
         spans.setdefault(net, []).append(x)
 
     # Delay resistors and capacitors above the channel, past the row's right end
