@@ -159,25 +159,24 @@ def draw_cascode_in(top, devices):
     """Pair cascodes and the replica that sets their gate, in the pair's well."""
     ports = {}
     gates = []
-    for x, drain_x, fold in zip(CASCODE_IN_X, (DRAIN_A_X, DRAIN_B_X), ("fold_a", "fold_b")):
+    for x, drain_x, fold_x in zip(CASCODE_IN_X, (DRAIN_A_X, DRAIN_B_X), (FOLD_A_X, FOLD_B_X)):
         device = top.place(devices["cascode_in"], x, CASCODE_IN_Y, flip_y=True)
         terminal = top.mos(device)
         gates.append(terminal["gate"])
         bar = terminal["source"]
         top.via("met1", "met3", (drain_x - 0.25, bar[1] - 0.03, drain_x + 0.25, bar[3] + 0.03))
-        ports[fold] = terminal["drain"]
         drain = terminal["drain"]
-        fold_x = FOLD_A_X if fold == "fold_a" else FOLD_B_X
         top.via("met2", "met3", (fold_x - 0.25, drain[1] - 0.04, fold_x + 0.25, drain[3] + 0.04))
     ports["cascode_in"] = span(gates)
     top.rect("met1", ports["cascode_in"])
 
     replica = top.place(devices["replica"], REPLICA_X, CASCODE_IN_Y, flip_y=True)
     terminal = top.mos(replica)
+
+    # Tie the replica's gate to its drain
     top.rect("met1", replica.map((0.0, 3.30, 0.51, 3.755)))
     bar = terminal["source"]
     top.via("met1", "met3", (TAIL_X - 0.25, bar[1] - 0.03, TAIL_X + 0.25, bar[3] + 0.03))
-    ports["replica_gate"] = terminal["gate"]
     ports["replica"] = terminal["drain"]
 
     # Tail from the pair's strap
@@ -220,9 +219,8 @@ def draw_sinks(top, devices):
             top.via("met1", "met2", box(x, y, 0.26, 0.32))
         right = max(x for _, _, x in jogs)
         top.hwire("met2", line - 0.25, right + 0.13, y, 0.32)
-        resistor = top.place(devices["degen"], line, y - 10.0)
+        top.place(devices["degen"], line, y - 10.0)
         top.via("met1", "met2", box(line, y, 0.5, 0.32))
-        ports[f"degen_{'a' if y == SOURCE_A_Y else 'b'}"] = resistor.heads()[0]
 
     # Substrate taps in the gap and under the lower row, for latch-up
     top.tap("p", (SINK_X[0] - 8.5, -46.8, SINK_X[1] + 8.5, -46.3), metal=False)
@@ -311,7 +309,6 @@ def draw_loads(top, devices):
             top.via("met2", "met3", box(cx, y, 0.5, 0.4))
         top.vwire("met3", cx, drain[1], line + 0.2, 0.5)
         top.hwire("met2", min(cx, 7.5) - 0.25, cx + 0.25, line, 0.32)
-        ports[f"vdd_{x}"] = terminal["source"]
     for side, line in (("A", LOAD_A_Y), ("B", LOAD_B_Y)):
         for source in sources[side]:
             x = (source[0] + source[2]) / 2
@@ -476,7 +473,6 @@ def draw_bias(top, devices):
         top.via("met1", "met3", box(cx, y, 0.5, 0.4))
         top.hwire("met3", cx - 0.25, BUS[net] + 0.25, y, 0.4)
         top.via("met2", "met3", box(BUS[net], y, 0.5, 0.4))
-        ports[f"{net}_bottom"] = y
 
     # Links to the bus on the right
     drain = references["replica_sink"]["drain"]
