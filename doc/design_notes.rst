@@ -171,6 +171,17 @@ Resistor length in LVS
    resistance equal at tt. core_loop on the schematic still gives 63.7, 67.6
    and 58.8 deg at tt, ss_cold and ff_hot.
 
+Pair dummies on the gate nets
+   The first drawing ran each end unit's gate strap on met1 past the row's
+   end, across the dummy's strips, so the four dummies sat on in and vcmd
+   instead of tail. LVS drops shorted dummies on both sides, so the match
+   held, but the leakage bench read 4.03 pA at ff_hot on the extraction,
+   because the dummies' p+ diffusions on in face their well at tail. The end
+   units now reach their legs on met2 and met3 over the dummies, whose strips
+   join the tail strap. The leakage fell to 1.05 pA at ff_hot. It is still
+   above the schematic's 0.03 pA, because the inner gate's drawn junctions
+   are larger than the schematic's and no longer balance.
+
 MIM plate contacts
    The first contacts to the T-switch's delay capacitors put a met3 via 0.5 um
    from the bottom plate, where the kit's deck asks for 1.2 um (capm.2b_a) and

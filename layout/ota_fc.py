@@ -34,6 +34,7 @@ PAIR_X = [4.14, 9.14, 14.14, 19.14]
 DUMMY_X = [0.72, 22.56]
 PAIR_RIGHT = 23.28
 PAIR_CENTER = 11.64
+STRAP = (0, PAIR_LOWER + 7.88, PAIR_RIGHT, PAIR_UPPER - 7.88)
 IN_TRACK = 9.0
 IN_LEFT, IN_RIGHT = (-2.5,), (PAIR_RIGHT + 2.5,)
 VCMD_X = (-1.3, PAIR_RIGHT + 1.3)
@@ -77,6 +78,12 @@ VSS_X = -19.5
 BUS = {"bias_n": 36.5, "cascode_n": 37.5, "cascode_in": 38.5, "replica": 39.5}
 
 
+def end_gates(ends):
+    """Centres of the via landings at the outer ends of the two end units' gate bars."""
+    left, right = ends
+    return left[0] + 0.25, right[2] - 0.25
+
+
 def draw_pair(top, devices):
     """Input pair, ABBA over BAAB with a dummy at each row end, sources on one strap."""
     ports = {}
@@ -95,15 +102,16 @@ def draw_pair(top, devices):
             dummy = top.place(devices["dummy"], x, y + sign * 0.36, flip_y=flip)
             strips = dummy.strips()
             edge = strips[0][1] if not flip else strips[0][3]
-            top.rect("met1", (strips[0][0], min(edge - sign * 0.3, edge + sign * 0.05),
-                              strips[1][2], max(edge - sign * 0.3, edge + sign * 0.05)))
+            strap_edge = STRAP[3] if not flip else STRAP[1]
+            top.rect("met1", (strips[0][0], min(edge + sign * 0.05, strap_edge),
+                              strips[1][2], max(edge + sign * 0.05, strap_edge)))
 
         # Join the drains of each side across the row
         for side in "AB":
             top.rect("met2", span(bars[(y, side)]))
 
     # Common source strap with the well tap under it
-    strap = (0, PAIR_LOWER + 7.88, PAIR_RIGHT, PAIR_UPPER - 7.88)
+    strap = STRAP
     top.rect("met1", strap)
     middle = (strap[1] + strap[3]) / 2
     top.tap("n", (-0.7, middle - 0.25, PAIR_RIGHT + 0.7, middle + 0.25))
@@ -114,13 +122,15 @@ def draw_pair(top, devices):
         top.tap("n", (x - 0.25, middle + 0.25, x + 0.25, PAIR_UPPER + 7.3), metal=False)
         top.tap("n", (x - 0.25, PAIR_LOWER - 7.3, x + 0.25, middle - 0.25), metal=False)
 
-    # Gate straps: the centre pair joined, the end units out past the dummies
-    for y, centre, ends, reach in ((PAIR_UPPER, "B", "A", 1.55), (PAIR_LOWER, "A", "B", 0.6)):
+    # Gate straps: the centre pair joined, the end units each on their own
+    # The end units reach their legs on met2 or met3, because a met1 strap past the
+    # row's end would short the dummy's strips to the gate net.
+    for y, centre, ends in ((PAIR_UPPER, "B", "A"), (PAIR_LOWER, "A", "B")):
         left, right = sorted(gates[(y, ends)])
         joined = span(gates[(y, centre)])
         top.rect("met1", joined)
-        top.rect("met1", (-reach, left[1], left[2], left[3]))
-        top.rect("met1", (right[0], right[1], PAIR_RIGHT + reach, right[3]))
+        top.rect("met1", left)
+        top.rect("met1", right)
         ports[(y, "centre")] = joined
         ports[(y, "ends")] = (left, right)
 
@@ -130,16 +140,18 @@ def draw_pair(top, devices):
     top.via("met1", "met3", (PAIR_CENTER - 0.25, 7.47, PAIR_CENTER + 0.25, 7.85))
     top.rect("met3", (PAIR_CENTER - 0.25, 7.47, PAIR_CENTER + 0.25, IN_TRACK))
     low = PAIR_LOWER - 7.64
-    for leg, end in zip((IN_LEFT, IN_RIGHT), (-0.35, PAIR_RIGHT + 0.35)):
+    for leg, end in zip((IN_LEFT, IN_RIGHT), end_gates(ports[(PAIR_LOWER, "ends")])):
         top.vwire("met3", leg[0], low - 0.2, IN_TRACK, 0.6)
-        top.via("met1", "met3", box(end, low, 0.5, 0.38))
+        top.via("met1", "met2", box(end, low, 0.5, 0.26))
+        top.via("met2", "met3", box(end, low, 0.5, 0.38))
         top.hwire("met3", leg[0], end, low, 0.38)
     ports["in"] = track
 
     # vcmd: legs inside those of in, joined under the lower row
     high = PAIR_UPPER + 7.64
-    for x in VCMD_X:
-        top.via("met1", "met2", box(x, high, 0.5, 0.38))
+    for x, end in zip(VCMD_X, end_gates(ports[(PAIR_UPPER, "ends")])):
+        top.via("met1", "met2", box(end, high, 0.5, 0.26))
+        top.hwire("met2", x, end, high, 0.38)
         top.vwire("met2", x, VCMD_TRACK - 0.25, high + 0.19, 0.5)
     top.via("met1", "met2", box(PAIR_CENTER, low, 0.5, 0.38))
     top.vwire("met2", PAIR_CENTER, VCMD_TRACK, low, 0.5)
