@@ -22,8 +22,9 @@ cvf vf 0 2p
 cvalid valid 0 10f
 
 * supply and command voltage
+.param vcmd_dc=0.7
 vsup vdd 0 {vdd}
-vcmdsrc vcmds 0 0.7
+vcmdsrc vcmds 0 {vcmd_dc}
 rcmd vcmds vcmd 1k
 
 * clock and reset through 1 kohm

@@ -29,8 +29,9 @@ vprobe vint ota_out dc 0 ac 0
 iprobe 0 vint dc 0 ac 0
 
 * supply and command voltage
+.param vcmd_dc=0.7
 vsup vdd 0 {vdd}
-vcmdsrc vcmds 0 0.7
+vcmdsrc vcmds 0 {vcmd_dc}
 rcmd vcmds vcmd 1k
 
 * both stages in reset, gain set per case, through 1 kohm

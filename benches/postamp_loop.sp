@@ -19,7 +19,8 @@ cvi vi 0 2p
 cvf vf 0 2p
 
 * integrator output at vcmd, with the core's 3 pF load
-vintsrc vints 0 0.7
+.param vcmd_dc=0.7
+vintsrc vints 0 {vcmd_dc}
 rint vints vint 2k
 xintload vint 0 sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 

@@ -13,7 +13,8 @@ xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
 * The 0 V sources measure the current that each amplifier's reference diode sends into its sink.
 xcore in vint vint vcmd vdd loadfc vdd 0 integrator_core
 vsensefc loadfc ibfc 0
-vcmd vcmd 0 dc 0.7
+.param vcmd_dc=0.7
+vcmd vcmd 0 dc {vcmd_dc}
 cin in 0 300f
 xotapa vref outpa outpa loadpa vdd 0 ota_miller
 vsensepa loadpa ibpa 0
