@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid sequencer test signoff check frames clean
+.PHONY: all gmid sequencer test signoff check frames crossings crossing-runs clean FORCE
 
 all: gmid sequencer
 
@@ -33,6 +33,32 @@ frames: all
 	signoff sim signoff/headstage.toml frames --corner tt
 	$(PYTHON) -m deltacharge.cds build/signoff/headstage.sim.frames/spec/frames/tt/frames.csv
 	$(PYTHON) -m deltacharge.plot build/signoff/headstage.sim.frames/spec/frames/tt doc/frames_tt.png
+
+# Crossings of the specification's ranges, outside CI
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSING_DIR := $(BUILD)/crossings
+CROSSINGS := ss_cold_high_supply ss_hot_low_supply ff_hot_low_supply ff_cold_high_supply \
+	ss_cold_low_passives ff_hot_high_passives
+VCMD_ENDS := r6 ff_hot_vcmd_low ff_low_supply_vcmd_low ss_cold_vcmd_high
+CROSSING_BENCHES := integrator_loop postamp_loop buffer_loop startup offset leakage noise ota_gain
+# ff_hot_low_supply has the smallest C_F and the lowest amplifier gain at the ends of vint
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench)/,$(CROSSINGS))) \
+	linearity/ff_hot_low_supply $(addprefix linearity/,$(VCMD_ENDS)) $(addprefix ota_gain/,$(VCMD_ENDS))
+
+crossings: all
+	$(MAKE) -j2 --no-print-directory crossing-runs
+	$(PYTHON) -m deltacharge.crossings $(CROSSING_DIR) $(CROSSING_RUNS) -o doc/crossings_table.rst
+
+crossing-runs: $(addprefix $(CROSSING_DIR)/,$(addsuffix /status,$(CROSSING_RUNS)))
+
+# Record each run's exit status, so that a failed bench stays in the table
+$(CROSSING_DIR)/%/status: FORCE
+	@mkdir -p $(@D)
+	@echo "signoff sim $(CROSSING_CONFIG) $(patsubst %/,%,$(dir $*)) --corner $(notdir $*)"
+	@signoff sim -j 1 --out $(@D)/run --corner $(notdir $*) $(CROSSING_CONFIG) $(patsubst %/,%,$(dir $*)) \
+		> $(@D)/sim.log 2>&1; echo $$? > $@
+
+FORCE:
 
 clean:
 	rm -rf $(BUILD)

@@ -73,7 +73,7 @@ Faults found in the plan
        ss_cold, usable vcmd 0.65 to 0.75 V.
      - The crossing run at ss, 1.62 V, -20 C with the passives low, vcmd 0.65 V
        and plus and minus 500 pA, recorded when the corners are closed, and the
-       nonlinearity row at ss_cold. Status: not run yet. The crossing runs are listed in the pending list. The nonlinearity row is met at ss_cold on the schematic.
+       nonlinearity row at ss_cold. Status: met on the schematic. The crossing run r6 of make crossings gave 0.0039% with 70.7 dB of amplifier gain at vint = 0.39 V (see "Crossings of the specification's ranges", Results). The nonlinearity row is met at ss_cold on the schematic.
    * - P1
      - At n = 10 the idle 9 Cu, if switched only on its virtual-ground side,
        joins vpost to vref. vref sits behind a filter below 1 kHz, so within a
