@@ -13,6 +13,9 @@ from deltacharge import cds, wrdata
 SIGNALS = ("vi", "vf", "valid", "trk_i", "trk_f")
 FULL_SCALE = 500e-12
 MIN_WINDOW = 2e-6
+# An in-range frame read this far from its current is out of order or read at the wrong gain.
+# The bound is twice C_F's tolerance of about 15%, so the untrimmed channel passes at every corner.
+PLAUSIBLE = 0.3
 # valid and the V_f hold leave on the same clock edge
 SAME_EDGE = 1e-6
 
@@ -91,12 +94,64 @@ def nonlinearity(measured, expected, full_scale=FULL_SCALE):
     return float(np.max(np.abs(residual)) / slope / full_scale * 100)
 
 
+def check_frames(measured, expected, gains, full_scale=FULL_SCALE):
+    """Refuse a frame before the last that reads far from its current, after the zero frame.
+
+    The zero frame's offset is a voltage after the post-amplifier, so it is rescaled to
+    each frame's gain before it is subtracted.
+    """
+    for index in range(1, len(expected) - 1):
+        want = expected[index]
+        if want == 0 or abs(want) > full_scale / gains[index]:
+            continue
+        got = measured[index] - measured[0] * gains[0] / gains[index]
+        if abs(got - want) > PLAUSIBLE * abs(want):
+            raise ValueError(f"frame {index} reads {got * 1e12:.3f} pA at n = {gains[index]} for "
+                             f"{want * 1e12:.1f} pA: frames out of order or read at the wrong gain")
+
+
+def recovery(measured, expected, gains):
+    """Change of the last frame against the first frame of the same current and gain, in percent.
+
+    Both are taken after the zero (first) frame is subtracted, so C_F's tolerance cancels.
+    """
+    if not len(measured) == len(expected) == len(gains):
+        raise ValueError(f"{len(measured)} frames recovered, {len(expected)} currents and {len(gains)} gains given")
+    if len(expected) < 3:
+        raise ValueError("recovery needs a zero frame, a reference frame and a last frame")
+    if expected[0] != 0:
+        raise ValueError("the first frame must carry zero current")
+    last = len(expected) - 1
+    if gains[0] != gains[last]:
+        raise ValueError("the zero frame and the last frame must share a gain")
+    matches = [index for index in range(1, last) if expected[index] == expected[last] and gains[index] == gains[last]]
+    if not matches:
+        raise ValueError("no earlier frame carries the last frame's current at its gain")
+    check_frames(measured, expected, gains)
+    reference = matches[0]
+    undisturbed = measured[reference] - measured[0]
+    if undisturbed == 0:
+        raise ValueError(f"frame {reference} reads no current above the zero frame")
+    return abs((measured[last] - measured[0]) - undisturbed) / abs(undisturbed) * 100
+
+
 def current_list(text):
     """Parse a comma-separated list of currents."""
     try:
         values = [float(field) for field in text.split(",")]
     except ValueError:
         raise argparse.ArgumentTypeError(f"not a list of currents: {text!r}") from None
+    return values
+
+
+def gain_list(text):
+    """Parse a comma-separated list of post-amplifier gains."""
+    try:
+        values = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of gains: {text!r}") from None
+    if any(value not in (1, 10) for value in values):
+        raise argparse.ArgumentTypeError(f"gains must be 1 or 10: {text!r}")
     return values
 
 
@@ -110,11 +165,12 @@ def write_record(frames, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=("error", "inl"))
+    parser.add_argument("figure", choices=("error", "inl", "recovery"))
     parser.add_argument("--expect", type=current_list, required=True,
                         help="input current of each frame in A, comma-separated")
     parser.add_argument("--waves", default="frames.txt", help="wrdata file in $SIGNOFF_DIR")
     parser.add_argument("-n", "--gain", type=int, default=1, choices=(1, 10))
+    parser.add_argument("--gains", type=gain_list, help="gain of each frame, comma-separated, in place of -n")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -124,13 +180,19 @@ def main(argv=None):
         data = wrdata.read(folder / args.waves, columns=len(SIGNALS))
         frames = frame_records(data, vdd)
         write_record(frames, folder / "frames.csv")
-        currents = [cds.current(frame, args.gain) for frame in cds.read_record(folder / "frames.csv")]
-        for index, (value, want) in enumerate(zip(currents, args.expect)):
-            print(f"frame {index}: {value * 1e12:.3f} pA for {want * 1e12:.1f} pA", flush=True)
+        records = cds.read_record(folder / "frames.csv")
+        gains = args.gains if args.gains else [args.gain] * len(records)
+        if len(gains) != len(records):
+            raise ValueError(f"{len(records)} frames recovered, {len(gains)} gains given")
+        currents = [cds.current(frame, gain) for frame, gain in zip(records, gains)]
+        for index, (value, want, gain) in enumerate(zip(currents, args.expect, gains)):
+            print(f"frame {index}: {value * 1e12:.3f} pA at n = {gain} for {want * 1e12:.1f} pA", flush=True)
         if args.figure == "error":
             print(f"error_pct = {frame_error(currents, args.expect):.4f}")
-        else:
+        elif args.figure == "inl":
             print(f"inl_pct = {nonlinearity(currents, args.expect):.4f}")
+        else:
+            print(f"recovery_pct = {recovery(currents, args.expect, gains):.4f}")
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """Frame recovery tests on synthetic waveforms."""
 
+import argparse
 from pathlib import Path
 
 import numpy as np
@@ -8,12 +9,16 @@ import pytest
 from deltacharge import cds, frames, wrdata
 
 CASES = Path(__file__).parent / "cases" / "frames"
+RECOVERY = Path(__file__).parent / "cases" / "recovery"
+RECOVERY_EXPECT = [0, 100e-12, 30e-12, 5e-9, 100e-12]
+RECOVERY_GAINS = [1, 1, 10, 1, 1]
 VDD = 1.8
 FRAME = 100e-6
 
 
-def synthetic(currents, start=10e-6, swap_holds=False, swap_samples=False):
-    """Waveforms of an ideal channel: V_f - V_i = I dt / C_F, valid in cycles 19, 0 and 1."""
+def synthetic(currents, start=10e-6, swap_holds=False, swap_samples=False, gains=None):
+    """Waveforms of an ideal channel: V_f - V_i = n I dt / C_F, valid in cycles 19, 0 and 1."""
+    gains = gains or [1] * len(currents)
     time = np.arange(0, start + len(currents) * FRAME + 12e-6, 0.1e-6)
     vi = np.full_like(time, 0.5)
     vf = np.full_like(time, 0.5)
@@ -27,7 +32,7 @@ def synthetic(currents, start=10e-6, swap_holds=False, swap_samples=False):
         valid[(time >= base + 95e-6) & (time < base + 110e-6)] = VDD
         later = time >= base + 15e-6
         vi[later] = 0.45
-        vf[time >= base + 95e-6] = 0.45 + value * cds.DT / cds.C_F
+        vf[time >= base + 95e-6] = 0.45 + gains[index] * value * cds.DT / cds.C_F
     if swap_holds:
         trk_i, trk_f = trk_f, trk_i
     if swap_samples:
@@ -117,3 +122,76 @@ def test_command_line_end_to_end(tmp_path, monkeypatch, capsys):
 def test_command_line_fails_without_waveforms(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert frames.main(["error", "--expect=0,1e-10"]) == 1
+
+
+def recovered_record(name, gains=RECOVERY_GAINS):
+    return [cds.current(frame, gain) for frame, gain in zip(cds.read_record(RECOVERY / name), gains)]
+
+
+def test_recovery_known_answer():
+    currents = recovered_record("five_frames.csv")
+    assert currents == pytest.approx([2e-12, 102e-12, 30.2e-12, 625e-12, 104e-12], abs=0.01e-12)
+    assert frames.recovery(currents, RECOVERY_EXPECT, RECOVERY_GAINS) == pytest.approx(2.0, abs=0.001)
+
+
+@pytest.mark.parametrize("name, change", [("five_frames.csv", 2.0), ("swapped_reference.csv", 1.9608)])
+def test_recovery_judges_the_last_frame_against_the_first(name, change):
+    currents = recovered_record(name)
+    assert frames.recovery(currents, RECOVERY_EXPECT, RECOVERY_GAINS) == pytest.approx(change, abs=0.001)
+
+
+def test_recovery_refuses_a_wrong_gain_on_one_frame():
+    currents = recovered_record("five_frames.csv", gains=[1] * 5)
+    with pytest.raises(ValueError, match="frame 2 reads"):
+        frames.recovery(currents, RECOVERY_EXPECT, [1] * 5)
+
+
+def test_recovery_refuses_swapped_zero_frame():
+    currents = recovered_record("swapped_zero.csv")
+    with pytest.raises(ValueError, match="out of order"):
+        frames.recovery(currents, RECOVERY_EXPECT, RECOVERY_GAINS)
+
+
+def test_recovery_refuses_a_missing_frame():
+    currents = recovered_record("four_frames.csv")
+    with pytest.raises(ValueError, match="4 frames recovered"):
+        frames.recovery(currents, RECOVERY_EXPECT, RECOVERY_GAINS)
+
+
+def test_garbled_record_refused():
+    with pytest.raises(cds.RecordError, match="not a number"):
+        cds.read_record(RECOVERY / "garbled.csv")
+
+
+@pytest.mark.parametrize("text", ["1,3,10", "1,x", ""])
+def test_bad_gain_list_refused(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        frames.gain_list(text)
+
+
+def write_recovery_waves(folder, monkeypatch):
+    # Place every edge between two samples, so that each hold reads exactly dt apart
+    data = synthetic([0, 100e-12, 30e-12, 400e-12, 101e-12], start=10.05e-6, gains=RECOVERY_GAINS)
+    interleaved = np.column_stack([column for k in range(1, 6) for column in (data[:, 0], data[:, k])])
+    np.savetxt(folder / "frames.txt", interleaved)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def test_recovery_command_line_end_to_end(tmp_path, monkeypatch, capsys):
+    write_recovery_waves(tmp_path, monkeypatch)
+    arguments = ["recovery", "--expect=0,100e-12,30e-12,5e-9,100e-12", "--gains=1,1,10,1,1"]
+    assert frames.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "frame 2: 30.000 pA at n = 10" in out
+    assert float(out.split("recovery_pct = ")[1]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_recovery_command_line_refuses_short_gain_list(tmp_path, monkeypatch):
+    write_recovery_waves(tmp_path, monkeypatch)
+    assert frames.main(["recovery", "--expect=0,100e-12,30e-12,5e-9,100e-12", "--gains=1,1,10,1"]) == 1
+
+
+def test_recovery_command_line_fails_without_waveforms(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert frames.main(["recovery", "--expect=0,100e-12,30e-12,5e-9,100e-12", "--gains=1,1,10,1,1"]) == 1

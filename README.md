@@ -45,6 +45,7 @@ not a clocked noise analysis. The worst corner is given.
 | Three frames (0, 100, -300 pA), n = 1, at typical | at most 3% | 0.13% | tt | schematic |
 | Three frames, n = 1, untrimmed C_F | at most 20% | 14.8% | ff_hot | schematic |
 | Three frames (0, 10, -30 pA), n = 10, untrimmed C_F (project row) | at most 20% | 14.6% | ff_hot | schematic |
+| Recovery after a frame at n = 10 and a 5 nA overload (project row) | at most 3% | 0.014% | tt | schematic, `signoff sim` of 2026-12-23 |
 | Post-amplifier phase margin, six cases | at least 55 deg | 79.9 deg | ff_hot | schematic |
 | Sample-and-hold buffer phase margin | at least 55 deg | 66.2 deg | ff_hot | schematic |
 | Bias start-up after a 10 us supply ramp | at most 20 us | 8.95 us | ss_cold | schematic |
@@ -58,6 +59,13 @@ integrator ("Performance Comparison of Low Current Measurement Systems for
 Biomedical Applications", Section II.C). The reset phase, which a perfectly held
 sample would cancel, is counted in full, so the figure leans high. At tt it is
 0.47 pA from the integration phase and 0.41 pA from the reset phase.
+
+The recovery row comes from `signoff sim signoff/headstage.toml recovery` at
+each corner (0.014% at tt, 0.0018% at ss_cold, 0.0004% at ff_hot), after the
+sign-off run. The bench runs five frames (0 and 100 pA at n = 1, 30 pA at
+n = 10, 5 nA at n = 1, which rails vint, and 100 pA at n = 1 again) and compares
+the last frame with the first 100 pA frame after the zero frame is subtracted.
+A run at tt without the overload frame read 0.064%.
 
 The error of the untrimmed channel at the corners is the MIM tolerance of C_F,
 about 13% low at ff_hot, since the reader uses the nominal 200 fF. Open items
@@ -84,6 +92,12 @@ Run the tests (build from source, pytest, then the whole sign-off):
 
     make check
 
+Run each block's shortest bench at the crossings of the specification's ranges
+and the linearity bench at the ends of the vcmd range, and write their table
+(described in "Crossings of the specification's ranges"):
+
+    make crossings
+
 `make gmid` builds the gm/ID tables in `build/gmid/`, and `make sequencer`
 synthesises the phase sequencer and converts it into a SPICE subcircuit of the
 kit's standard cells in `build/sequencer/`.
@@ -108,7 +122,8 @@ kit's standard cells in `build/sequencer/`.
 | cells/ | One SPICE subcircuit per block, with the reason for each size beside the device |
 | rtl/, synth/ | The phase sequencer in SystemVerilog and its Yosys script |
 | benches/ | Plain ngspice testbenches, one per figure of the specification |
-| deltacharge/ | Python: gm/ID tables, netlist converter, CDS reader, noise estimate |
+| deltacharge/ | Python: gm/ID tables, netlist converter, CDS reader, noise estimate, crossing table |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
+| crossings/ | Configuration of the runs at the crossings of the specification's ranges, outside CI |
 | doc/ | Design review, design notes and plots |
