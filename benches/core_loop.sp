@@ -22,8 +22,9 @@ xloadsi ibsi ibsi vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26
 xloadsf ibsf ibsf vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * supply and command voltage
+.param vcmd_dc=0.7
 vsup vdd 0 {vdd}
-vcmdsrc vcmds 0 0.7
+vcmdsrc vcmds 0 {vcmd_dc}
 rcmd vcmds vcmd 1k
 xdvcmd vcmd 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 

@@ -29,8 +29,9 @@ rfixin in vint 10g noisy=0
 rfixpost sum vpost 10g noisy=0
 
 * supply and command voltage
+.param vcmd_dc=0.7
 vsup vdd 0 {vdd}
-vcmdsrc vcmds 0 0.7
+vcmdsrc vcmds 0 {vcmd_dc}
 rcmd vcmds vcmd 1k
 
 * frozen controls: n = 10, post-amplifier released, S/H f tracking
