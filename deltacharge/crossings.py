@@ -5,27 +5,11 @@ import csv
 import datetime
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-LIMITS = Path("signoff/headstage.limits.toml")
 VALUE_FIELDS = ("row", "where", "value", "unit", "netlist")
-NEAR_SHARE = 0.1
-
-
-@dataclass(frozen=True)
-class Limit:
-    low: float | None
-    high: float | None
-    unit: str
-
-    def text(self):
-        if self.low is not None and self.high is not None:
-            return f"{self.low:g} to {self.high:g} {self.unit}"
-        if self.low is not None:
-            return f"at least {self.low:g} {self.unit}"
-        return f"at most {self.high:g} {self.unit}"
+TABLE_FIELDS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 
 @dataclass(frozen=True)
@@ -36,40 +20,30 @@ class Figure:
     value: float | None
     unit: str
     netlist: str
+    limit: str = ""
+    status: str = ""
     failure: str = ""
 
 
-def read_limits(path=LIMITS):
-    """Return the binding rows of a limits file by name, stretch rows left out."""
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    limits = {}
-    for row in data.get("spec", []):
-        if row.get("stretch"):
-            continue
-        if "min" not in row and "max" not in row:
-            raise ValueError(f"{path}: row {row.get('name')!r} has no limit")
-        limits[row["name"]] = Limit(row.get("min"), row.get("max"), row.get("unit", ""))
-    return limits
+def read_verdicts(path):
+    """Return the limit and status of each row of signoff's table.md, in its order."""
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no rows")
+    header = tuple(cell.strip() for cell in lines[0].strip("|").split("|"))
+    if header != TABLE_FIELDS:
+        raise ValueError(f"{path}: header {header!r}, expected {' | '.join(TABLE_FIELDS)}")
+    verdicts = []
+    for number, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(TABLE_FIELDS):
+            raise ValueError(f"{path} line {number}: {len(cells)} cells, expected {len(TABLE_FIELDS)}")
+        verdicts.append((cells[1], cells[-1]))
+    return verdicts
 
 
-def judge(value, limit, near_share=NEAR_SHARE):
-    """Return met, near or missed; near lies within near_share of a bound's magnitude."""
-    if limit is None:
-        return "no limit"
-    status = "met"
-    for bound, below in ((limit.low, True), (limit.high, False)):
-        if bound is None:
-            continue
-        if (value < bound) if below else (value > bound):
-            return "missed"
-        if abs(value - bound) < near_share * abs(bound):
-            status = "near"
-    return status
-
-
-def read_values(path, run, corner):
-    """Read the figures of one run from signoff's values.csv."""
+def read_values(path, run, corner, verdicts):
+    """Read the figures of one run from signoff's values.csv, each with signoff's verdict."""
     with open(path, newline="") as handle:
         text = handle.read()
     lines = text.splitlines()
@@ -97,7 +71,10 @@ def read_values(path, run, corner):
         figures.append(Figure(run, row, corner, number_value, unit, netlist))
     if not figures:
         raise ValueError(f"{path}: no figures")
-    return figures
+    if len(verdicts) != len(figures):
+        raise ValueError(f"{path}: {len(figures)} figures against {len(verdicts)} rows of table.md")
+    return [Figure(f.run, f.row, f.corner, f.value, f.unit, f.netlist, limit, status)
+            for f, (limit, status) in zip(figures, verdicts)]
 
 
 def collect(folder, runs):
@@ -112,19 +89,20 @@ def collect(folder, runs):
             raise FileNotFoundError(f"{status_path}: run never made")
         status = status_path.read_text().strip()
         values = Path(folder) / run / "run" / "spec" / "values.csv"
+        verdicts = values.with_name("table.md")
         print(f"reading {values}", flush=True)
         if status != "0":
-            figures.append(Figure(run, bench, corner, None, "", "", f"signoff sim exit {status}"))
+            figures.append(Figure(run, bench, corner, None, "", "", failure=f"signoff sim exit {status}"))
             continue
-        if not values.exists():
-            figures.append(Figure(run, bench, corner, None, "", "", "no values.csv"))
+        if not values.exists() or not verdicts.exists():
+            figures.append(Figure(run, bench, corner, None, "", "", failure="no values.csv or table.md"))
             continue
-        figures.extend(read_values(values, run, corner))
+        figures.extend(read_values(values, run, corner, read_verdicts(verdicts)))
     return figures
 
 
-def table(figures, limits):
-    """Write the figures as a reStructuredText list-table."""
+def table(figures):
+    """Write the figures as a reStructuredText list-table, with signoff's limit and status."""
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -133,21 +111,19 @@ def table(figures, limits):
         "     - Corner",
         "     - Figure",
         "     - Limit",
-        "     - Status",
+        "     - Status from signoff sim",
     ]
     for figure in figures:
-        limit = limits.get(figure.row)
         if figure.value is None:
-            value = f"none ({figure.failure})"
-            status = "bench failed"
+            value, limit, status = f"none ({figure.failure})", "", "bench failed"
         else:
             value = f"{figure.value:.4g} {figure.unit}, {figure.netlist}"
-            status = judge(figure.value, limit)
+            limit, status = figure.limit, figure.status
         lines += [
             f"   * - {figure.row}",
             f"     - {figure.corner}",
             f"     - {value}",
-            f"     - {limit.text() if limit else 'none'}",
+            f"     - {limit}",
             f"     - {status}",
         ]
     return "\n".join(lines) + "\n"
@@ -164,10 +140,8 @@ def main(argv=None):
     parser.add_argument("folder", help="folder of the runs, one BENCH/CORNER folder each")
     parser.add_argument("runs", nargs="+", help="runs as BENCH/CORNER")
     parser.add_argument("-o", "--out", required=True, help="reStructuredText table to write")
-    parser.add_argument("--limits", default=str(LIMITS))
     args = parser.parse_args(argv)
     try:
-        limits = read_limits(args.limits)
         figures = collect(args.folder, args.runs)
         date = run_date(args.folder, args.runs)
     except (OSError, ValueError) as error:
@@ -177,7 +151,7 @@ def main(argv=None):
     # Write the table even when a bench failed, so that the failure is recorded
     header = (f".. Generated by python3 -m deltacharge.crossings from the runs of make crossings"
               f" that finished on {date}. Do not edit.\n\n")
-    Path(args.out).write_text(header + table(figures, limits))
+    Path(args.out).write_text(header + table(figures))
     print(f"wrote {len(figures)} figures to {args.out}", flush=True)
     failed = [figure.run for figure in figures if figure.value is None]
     for run in failed:

@@ -7,8 +7,8 @@ the fast ones the opposite. The specification's ranges also allow the other
 combinations. Each block's shortest bench is run at six of these crossings, and
 the whole channel's linearity at the ends of the command-voltage range. These
 runs live outside CI in their own configuration, ``crossings/crossings.toml``,
-whose rows record the figures without limits. The table below judges each
-figure against the specification's limit.
+whose rows carry the specification's limits, so that ``signoff sim`` judges
+each figure. The table below copies its verdicts.
 
 Corners
 -------
@@ -85,8 +85,7 @@ Corners
 
 The corner r6 is case R6 of the design review, where the smallest C_F and the
 slow output stage meet the low end of vcmd. Every bench that sets vcmd takes it
-from the parameter vcmd_dc (0.7 V unless a corner sets it), except the noise
-bench, which holds 0.7 V and is not run at the ends of the range.
+from the parameter vcmd_dc (0.7 V unless a corner sets it).
 
 Running the crossings
 ---------------------
@@ -98,9 +97,9 @@ Run every bench of the table, two simulations at a time, and write the table::
 Each run is ``signoff sim crossings/crossings.toml BENCH --corner CORNER``, with
 its log, deck and figures under ``build/crossings/BENCH/CORNER/``. The table is
 written to ``doc/crossings_table.rst`` by ``python3 -m deltacharge.crossings``,
-which reads each run's ``spec/values.csv`` and the specification's limits. A
-bench that fails stays in the table as "bench failed", and the command then
-exits with an error. A figure within 10% of its limit is marked "near".
+which reads each run's ``spec/values.csv`` and ``spec/table.md``. A bench that
+fails stays in the table as "bench failed", and the command then exits with an
+error.
 
 Besides the blocks' benches, ``benches/ota_gain.sp`` gives the integrator
 amplifier's open-loop gain at 0.1 Hz with its output held at vcmd - 0.26 V and

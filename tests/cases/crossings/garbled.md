@@ -1,0 +1,3 @@
+| Row | Limit | Status |
+|---|---|---|
+| Integrator phase margin | at least 55 | met |
