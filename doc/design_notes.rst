@@ -182,6 +182,19 @@ Pair dummies on the gate nets
    above the schematic's 0.03 pA, because the inner gate's drawn junctions
    are larger than the schematic's and no longer balance.
 
+Feedback capacitance in the extraction
+   With the extracted core the three-frame bench read 4.98% at tt, against
+   0.13% on the schematic and the specification's 3%. Magic's extraction put
+   10.5 fF between in and vint beside C_F's own 200 fF, 9.2 fF of it between
+   the top plate's met4 and the bottom plate. A lone C_F extracted the same
+   9.2 fF at full top-plate contact, 4.6 fF at 40% and 3.0 fF at 20%, so the
+   term scales with the met4 area over the plate. Magic's sky130 rules count
+   met4 over the MIM as met4 over metal3, although the capm top plate lies
+   between them, so most of it is taken to be an extraction artefact. C_F is
+   now contacted over a fifth of its top plate (the generator's ccov of 20),
+   which leaves 4.3 fF between in and vint in the extraction, and its drawn
+   size is unchanged.
+
 MIM plate contacts
    The first contacts to the T-switch's delay capacitors put a met3 via 0.5 um
    from the bottom plate, where the kit's deck asks for 1.2 um (capm.2b_a) and

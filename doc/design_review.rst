@@ -134,7 +134,11 @@ circuit. No simulation was part of that reading. It gave the cases S1 to S5.
      - Five frames (0 and 100 pA at n = 1, 30 pA at n = 10, 5 nA at n = 1,
        100 pA at n = 1), the last judged against the undisturbed 100 pA frame
        of the same run after the zero frame is subtracted.
-     - @S1@
+     - recovery at every corner, a row of the project's own (at most 3%), and
+       one scratch run without the 5 nA frame. Status: met on the extracted
+       core at @REC@. The scratch run at tt without the overload frame read
+       0.064% (schematic). vint rails at 0.025 V in the overload frame and is
+       back at vcmd when the next reset opens.
    * - S2
      - At ff_hot with vcmd = 0.65 V, +500 pA takes vint to 0.39 V while the
        folding node sits at 0.33 V, so the output cascode has about 60 mV and
@@ -143,7 +147,10 @@ circuit. No simulation was part of that reading. It gave the cases S1 to S5.
      - Linearity runs at the fast corners with vcmd 0.65 V and +500 pA, and at
        ss_cold with vcmd 0.75 V and -500 pA, with the amplifier's gain at the
        end of the swing recorded.
-     - @S2@
+     - linearity at ff_hot and at ff, 1.62 V, 85 C with vcmd 0.65 V and
+       +500 pA, and at ss_cold with vcmd 0.75 V and -500 pA, with the
+       amplifier's open-loop gain at the end of the swing from the ota_gain
+       bench. Status: run, inside the row. @S2RUN@
    * - S3
      - V_i and V_f pass through two different buffers, so the difference of
        their offsets stays in V_f - V_i. About 3.9 mV between them is 9.8 pA at
@@ -161,7 +168,13 @@ circuit. No simulation was part of that reading. It gave the cases S1 to S5.
      - medium
      - make joins the three schematics into the one that LVS reads, and the
        switch nets are labelled in the core's top cell.
-     - @S4@
+     - `signoff extract` and `signoff run signoff/integrator_core.toml`
+       match the layout against the joined schematic. The top cell labels the
+       switch nets as xreset/series_n, xreset/hold_n and xreset/mid, which the
+       extracted netlist keeps as the benches' probe names also when the
+       layout does not match (a run of a probe deck on a copy with the rst
+       track cut). The planted layout fault cf_top_plate_via fails LVS.
+       Status: covered.
    * - S5
      - A transient cross-check of the noise estimate as forty frames in one
        process takes about an hour of CPU and pins the rms only to about 11%,

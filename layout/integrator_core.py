@@ -8,7 +8,7 @@ from layout import ota_fc, tswitch
 from layout.devices import Drawing, box, generate
 
 CAPACITORS = {
-    "feedback": ("sky130_fd_pr__cap_mim_m3_1", {"w": 9.85, "l": 9.85}),
+    "feedback": ("sky130_fd_pr__cap_mim_m3_1", {"w": 9.85, "l": 9.85, "ccov": 20}),
     "load_unit": ("sky130_fd_pr__cap_mim_m3_1", {"w": 19.21, "l": 19.21}),
 }
 
@@ -48,11 +48,13 @@ def build():
     ring = (left, bottom, right, upper)
 
     # in: the OTA's track on to the pin, C_F's top plate and the T-switch's inner gates
+    # C_F's top plate is contacted over a fifth of its area, because the extraction counts
+    # the met4 over the plate as coupling to the bottom plate, about 9 fF at full cover.
     top.hwire("met3", left, switch_ports["in"][2], IN_Y, 0.6)
     feedback = top.place(capacitors["feedback"], *FEEDBACK)
     plate = feedback.map(capacitors["feedback"].top)
-    top.rect("met4", (plate[0] + 2.0, plate[3] - 0.5, plate[0] + 3.0, IN_Y + 0.3))
-    top.via("met3", "met4", (plate[0] + 2.0, IN_Y - 0.3, plate[0] + 3.0, IN_Y + 0.3))
+    top.rect("met4", (plate[0] + 0.45, plate[3] - 0.5, plate[0] + 1.45, IN_Y + 0.3))
+    top.via("met3", "met4", (plate[0] + 0.45, IN_Y - 0.3, plate[0] + 1.45, IN_Y + 0.3))
     top.pin("in", "met3", (left, IN_Y - 0.3, left + RING_WIDTH, IN_Y + 0.3))
 
     # vint: C_F's bottom plate, the T-switch, the load and the pin
