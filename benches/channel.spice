@@ -4,6 +4,7 @@
 .include cells/tswitch.spice
 .include cells/tgate.spice
 .include cells/ota_miller.spice
+.include cells/ota_post.spice
 .include build/sequencer/sequencer.spice
 .include cells/integrator_core.spice
 .include cells/postamp.spice

@@ -2,6 +2,7 @@
 .include cells/bias_gen.spice
 .include cells/tgate.spice
 .include cells/ota_miller.spice
+.include cells/ota_post.spice
 .include cells/postamp.spice
 .include cells/sample_hold.spice
 

@@ -4,6 +4,7 @@
 .include cells/tswitch.spice
 .include cells/integrator_core.spice
 .include cells/ota_miller.spice
+.include cells/ota_post.spice
 
 * Ramp the supply, full value at .op
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -15,7 +16,7 @@ xcore in vint vint vcmd vdd loadfc vdd 0 integrator_core
 vsensefc loadfc ibfc 0
 vcmd vcmd 0 dc 0.7
 cin in 0 300f
-xotapa vref outpa outpa loadpa vdd 0 ota_miller
+xotapa vref outpa outpa loadpa vdd 0 ota_post
 vsensepa loadpa ibpa 0
 xotasi vref outsi outsi loadsi vdd 0 ota_miller
 vsensesi loadsi ibsi 0

@@ -5,7 +5,7 @@
 * Amplifier
 * The output is a port of its own, joined to vpost at the top level, so that a bench can break
 * the loop there.
-xamp vref sum amp_out ib vdd vss ota_miller
+xamp vref sum amp_out ib vdd vss ota_post
 
 * Input capacitor C1, 10 units
 xc1a sum vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ Cu = 100 fF, bottom plate (c1, metal 3) on vint

@@ -23,6 +23,102 @@ Bandwidth at ss_cold with the bias generator's current
    capacitor went from 1 pF to 0.8 pF and the zero resistor to 24 kohm. The
    bandwidth is now at least 5.3 MHz with at least 66.8 degrees of margin.
 
+Offset between the two sample-and-hold buffers
+   CDS does not remove the difference between the two buffers' offsets, because
+   V_i and V_f pass through different amplifiers. With the first cut's pair
+   (135 um2 each) and load mirror (6 um2 each), the sample_offset bench gave
+   4.44 mV sigma between vf and vi over 30 mismatch samples at tt, which is
+   11.1 pA at n = 1 and -34.1 pA at mean minus 3 sigma. A scratch copy with only
+   the load mirror 16 times larger gave 2.01 mV, so the load mirror carried most
+   of it. The pair is now W = 120 um, L = 6 um (720 um2) and the load mirror
+   W = 36 um, L = 8 um (288 um2). The load mirror stays near gm/ID 20, because
+   its VGS sets the pair's drain, and at a 0.24 V input at ff_hot the pair keeps
+   0.24 V of source-drain voltage against a VDSAT of 0.11 V. sample_offset now
+   gives 1.05 mV sigma at tt, and 8.2, 8.1 and 8.0 pA at 3 sigma at n = 1
+   (ss_cold, tt, ff_hot, 30 samples each).
+
+Phase margin with the larger devices
+   With the larger devices and the first cut's 0.8 pF Miller capacitor the
+   buffer's margin at ff_hot fell from 66 to 24 degrees (pair 540 um2, load
+   mirror 96 um2). In scratch copies the larger load mirror alone gave
+   50.5 degrees and the larger pair alone 37.8. The Miller capacitor is now two
+   1.2 pF units, which puts the crossover at 1.6 to 3.4 MHz over the corners,
+   and the margin is at least 64.2 degrees.
+
+Post-amplifier
+--------------
+
+Noise at n = 10 on the first cut
+   The post-amplifier used ota_miller, and the integration-phase noise estimate
+   (noise_int_pa) was 0.41, 0.47 and 0.57 pA at ss_cold, tt and ff_hot. Weighting
+   each device's .noise contribution by the CDS transfer put 67% of the power at
+   tt in the amplifier's two load-mirror devices (6 um2 at gm/ID 20), three
+   quarters of it flicker noise. The n = 10 loop crossed over near 560 kHz, and
+   61% of the power lay above 100 kHz. The post-amplifier now has an amplifier
+   of its own, ota_post, so that the sample-and-hold buffers keep their faster
+   compensation.
+
+Attempt 1, ota_post with a long load mirror
+   The tail current doubles to 10 uA, and the pair (W = 56 um, L = 1 um) runs at
+   gm/ID 17, for about twice the first cut's gm. The load mirror is W = 6 um,
+   L = 8 um at gm/ID 8, the output device has the load mirror's current density
+   (W = 9 um, L = 8 um), and a 10.2 pF Miller capacitor puts the n = 10 crossover
+   at 77, 103 and 131 kHz (ss_cold, tt, ff_hot). noise_int_pa fell to 0.137,
+   0.163 and 0.213 pA, and postamp_loop gave at least 85.5 degrees. linearity
+   at ff_hot, however, rose to 0.169% (0.017% on the first cut, in the sign-off
+   run of 2026-12-22), because the output device's VDSAT there was 0.29 V,
+   above the 0.24 V at the low end of vpost's range.
+
+Attempt 2, output device out of triode
+   The load mirror went to W = 14 um, L = 8 um (gm/ID 12, 112 um2), which keeps
+   its flicker noise referred to the input about the same, since that follows
+   gm squared over area. The output device is now W = 6.8 um, L = 2 um at
+   gm/ID 14, whose VGS matches the load mirror's, so vpost sits within 1.2 mV
+   of vref at the noise bench's operating point at every corner. Its VDSAT at
+   ff_hot is 0.17 V. The results are in the table below. The post-amplifier's
+   own devices now carry 20% of the CDS-weighted power at tt, against 73% on
+   the first cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - noise_int_pa (pA)
+     - 0.136
+     - 0.164
+     - 0.220
+   * - n = 10 crossover (kHz)
+     - 78
+     - 105
+     - 142
+   * - postamp_loop (deg)
+     - 93.5
+     - 93.9
+     - 94.1
+   * - linearity (%)
+     - 0.003
+     - 0.011
+     - 0.036
+   * - frames_n10 (%)
+     - 12.3
+     - 0.26
+     - 14.3
+
+The figures come from ``signoff sim signoff/headstage.toml BENCH --corner
+CORNER`` on the schematic. With the first cut's post-amplifier and the new
+buffers, linearity at ff_hot reads 0.026%, so part of the remaining rise comes
+from the buffers.
+
+Bias noise at ff_hot
+   After attempt 2, 29% of the CDS-weighted power at ff_hot (22% at tt) comes
+   from bias_gen's xunit, and another 11% from its xtop and xdiode. Scratch
+   decks that fed the post-amplifier from an ideal bias current, or its vref
+   input from an ideal source, left the share unchanged, so it reaches vpost
+   through ibfc and the integrator core.
+
 Transmission gate
 -----------------
 
@@ -172,6 +268,19 @@ missed on the schematic, and the channel's rows are met in spite of it.
      - input pair gm/ID near 22
      - 18.3 at tt, 150 um2 per device
      - A cascoded pair of L = 0.5 um was chosen for the gain.
+   * - ota_miller
+     - GBW at least 5 MHz
+     - unity-gain crossover 1.6 to 3.4 MHz in buffer_loop
+     - The 2.4 pF Miller capacitor holds the margin with the larger pair and
+       load mirror that the offset between the two buffers needs. A buffer
+       only follows its hold node, and the 15 us between the hold of V_f and
+       the end of valid are many time constants.
+   * - postamp
+     - 15 uA
+     - 22.5 uA at tt
+     - ota_post draws 5 uA in its reference, 10 uA in its tail and 7.5 uA in
+       its output stage, because the pair's gm was doubled for noise. The
+       channel's power at tt is 246.5 uW.
    * - ota_miller
      - 15 to 20 uA
      - 13.0 uA at ss_cold, 24.4 uA at ff_hot

@@ -1,0 +1,73 @@
+* sample_offset: offset between the two sample-and-hold stages
+.include cells/bias_gen.spice
+.include cells/tgate.spice
+.include cells/ota_miller.spice
+.include cells/ota_post.spice
+.include cells/postamp.spice
+.include cells/sample_hold.spice
+
+.option gmin=1e-15
+
+* bias, post-amplifier and both sample-and-holds as at the top level
+xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xpost vint vpost vpost sum vref rstpost gain ibpa vdd 0 postamp
+xshi vpost vi vi trki ibsi vdd 0 sample_hold
+xshf vpost vf vf trkf ibsf vdd 0 sample_hold
+xdvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+cvi vi 0 2p
+cvf vf 0 2p
+
+* Load the unused bias output with the integrator's reference diode
+xloadfc ibfc ibfc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+
+* integrator output at vcmd, with the core's 3 pF load
+vintsrc vints 0 0.7
+rint vints vint 2k
+xintload vint 0 sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+
+* supply and frozen controls through 1 kohm
+* The post-amplifier is held in reset, so vpost stands at vref behind the amplifier's own
+* closed-loop output impedance, and both stages track it.
+vsup vdd 0 {vdd}
+vrst rsts 0 {vdd}
+rrst rsts rstpost 1k
+vgain gains 0 0
+rgain gains gain 1k
+vtrki trkis 0 {vdd}
+rtrki trkis trki 1k
+vtrkf trkfs 0 {vdd}
+rtrkf trkfs trkf 1k
+
+* Steer .op to the conducting bias state
+.nodeset v(xbias.core)=0.6
+
+.control
+set num_threads=1
+save v(vref) v(vpost) v(vi) v(vf) v(xshi.hold) v(xshf.hold)
+op
+
+* Check the operating point
+let vref_v = v(vref)
+let vpost_dev = v(vpost) - v(vref)
+let track_i = v(xshi.hold) - v(vpost)
+let track_f = v(xshf.hold) - v(vpost)
+echo "operating point: vref at $&vref_v V, vpost - vref = $&vpost_dev V"
+echo "hold - vpost: $&track_i V (i), $&track_f V (f)"
+if abs(vref_v - 0.5) > 0.05 or abs(vpost_dev) > 0.02
+  echo "sample_offset: post-amplifier output away from vref, no figure"
+  quit 1
+end
+if abs(track_i) > 1e-3 or abs(track_f) > 1e-3
+  echo "sample_offset: a stage is not tracking vpost, no figure"
+  quit 1
+end
+
+* Refer vf - vi to the input current, C_F = 200 fF and dt = 80 us
+let offset_mv = 1000*(v(vf) - v(vi))
+let offset_n1_pa = 1e12*200e-15*(v(vf) - v(vi))/80e-6
+let offset_n10_pa = offset_n1_pa/10
+echo "offset_mv = $&offset_mv"
+echo "offset_n1_pa = $&offset_n1_pa"
+echo "offset_n10_pa = $&offset_n10_pa"
+.endc
+.end
