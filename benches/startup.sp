@@ -4,6 +4,7 @@
 .include cells/tswitch.spice
 .include cells/integrator_core.spice
 .include cells/ota_miller.spice
+.include cells/ota_post.spice
 
 * Ramp the supply, full value at .op
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -16,7 +17,7 @@ vsensefc loadfc ibfc 0
 .param vcmd_dc=0.7
 vcmd vcmd 0 dc {vcmd_dc}
 cin in 0 300f
-xotapa vref outpa outpa loadpa vdd 0 ota_miller
+xotapa vref outpa outpa loadpa vdd 0 ota_post
 vsensepa loadpa ibpa 0
 xotasi vref outsi outsi loadsi vdd 0 ota_miller
 vsensesi loadsi ibsi 0
