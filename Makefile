@@ -56,6 +56,7 @@ frames: all
 # Crossings of the specification's ranges, outside CI
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_DIR := $(BUILD)/crossings
+CROSSING_JOBS ?= 2
 CROSSINGS := ss_cold_high_supply ss_hot_low_supply ff_hot_low_supply ff_cold_high_supply \
 	ss_cold_low_passives ff_hot_high_passives
 VCMD_ENDS := r6 ff_hot_vcmd_low ff_low_supply_vcmd_low ss_cold_vcmd_high
@@ -65,7 +66,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench)/,$(CRO
 	linearity/ff_hot_low_supply $(addprefix linearity/,$(VCMD_ENDS)) $(addprefix ota_gain/,$(VCMD_ENDS))
 
 crossings: all
-	$(MAKE) -j2 --no-print-directory crossing-runs
+	$(MAKE) -j$(CROSSING_JOBS) --no-print-directory crossing-runs
 	$(PYTHON) -m deltacharge.crossings $(CROSSING_DIR) $(CROSSING_RUNS) -o doc/crossings_table.rst
 
 crossing-runs: $(addprefix $(CROSSING_DIR)/,$(addsuffix /status,$(CROSSING_RUNS)))

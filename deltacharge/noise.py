@@ -15,12 +15,8 @@ BOLTZMANN = 1.380649e-23
 C_HOLD = 1e-12
 
 
-def cds_power(freq, density, dt=cds.DT, points_per_period=40, periods=400):
-    """Integrate an output noise density (V^2/Hz) through the CDS transfer 4 sin^2(pi f dt).
-
-    Below periods/dt the transfer is applied on a linear grid fine enough to
-    follow its ripple; above it, the ripple averages to 2.
-    """
+def spectrum_arrays(freq, density):
+    """Return a spectrum as float arrays, refusing one that cannot be integrated."""
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
     if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
@@ -29,6 +25,16 @@ def cds_power(freq, density, dt=cds.DT, points_per_period=40, periods=400):
         raise ValueError("frequencies must be positive and rising")
     if np.any(density < 0) or not np.all(np.isfinite(density)):
         raise ValueError("noise density must be finite and not negative")
+    return freq, density
+
+
+def cds_power(freq, density, dt=cds.DT, points_per_period=40, periods=400):
+    """Integrate an output noise density (V^2/Hz) through the CDS transfer 4 sin^2(pi f dt).
+
+    Below periods/dt the transfer is applied on a linear grid fine enough to
+    follow its ripple; above it, the ripple averages to 2.
+    """
+    freq, density = spectrum_arrays(freq, density)
 
     split = min(periods / dt, freq[-1])
     fine = np.arange(freq[0], split, 1 / (dt * points_per_period))
@@ -80,14 +86,7 @@ def sample_variance(temperature_c, buffer_power, c_hold=C_HOLD):
 
 def band_power(freq, density):
     """Integrate an output noise density (V^2/Hz) over the whole band, with no CDS weight."""
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
-        raise ValueError("frequency and density must be vectors of equal length")
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise ValueError("frequencies must be positive and rising")
-    if np.any(density < 0) or not np.all(np.isfinite(density)):
-        raise ValueError("noise density must be finite and not negative")
+    freq, density = spectrum_arrays(freq, density)
     return float(np.trapezoid(density, freq))
 
 

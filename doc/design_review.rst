@@ -31,7 +31,7 @@ Faults found in the plan
        output sit within 20 mV of vcmd and vref. The unit tests
        ``test_operating_point_out_of_range_refused`` and
        ``test_post_script_fails_on_bad_operating_point`` feed it an
-       out-of-range operating point and expect a failure. Status: covered. The noise bench passed its operating-point check at tt, ss_cold and ff_hot in the sign-off run (schematic).
+       out-of-range operating point and expect a failure. Status: covered. The noise bench passed its operating-point check at tt, ss_cold and ff_hot in the sign-off run of 2026-12-23 (extracted core).
    * - R2
      - A ratio of node voltages against the vcmd stimulus counts the input pair's
        gate capacitance as a forward path and reads up to 18 degrees high.
@@ -46,7 +46,7 @@ Faults found in the plan
      - high
      - About 3 pF of MIM load on vint, GBW between 8 and 12 MHz, switch
        resistance at most 10 kohm at ss_cold.
-     - integrator_pm row at every corner, at n = 1 and n = 10. Status: met on the schematic. The sign-off run gives 63 to 71.5 degrees over the three corners, with n = 1 and n = 10 within 0.1 degree of each other. The extracted core is not drawn yet.
+     - integrator_pm row at every corner, at n = 1 and n = 10. Status: met on the extracted core. The sign-off run of 2026-12-23 gives 60.7 to 69.9 degrees over the three corners, and the core's own row core_pm gives 57.6 to 66.7 degrees with the core alone.
    * - R4
      - At the default gmin the leakage bench would report about 1.1 pA at
        ff_hot, half of it a simulator artefact.
@@ -54,7 +54,7 @@ Faults found in the plan
      - gmin 1e-15 and abstol 1e-16 in the leakage bench, with a second run at
        1e-16 whose difference is added to the figure. Inner-gate junctions
        balanced, or its wells tied to vcmd.
-     - leakage and leakage_stretch rows at ff_hot. Status: met on the schematic. 0.033 pA at ff_hot, of which 0.0016 pA is the difference between the gmin runs.
+     - leakage and leakage_stretch rows at ff_hot. Status: met on the extracted core. 1.05 pA at ff_hot in the sign-off run of 2026-12-23 (0.033 pA on the schematic), under the 2 pA stretch row. The drawn inner-gate junctions no longer balance as the schematic's did (design notes, "Pair dummies on the gate nets").
    * - R5
      - valid rose in cycle 1 after every rst_n release, and after a mid-frame
        reset it covered V_f of one frame and V_i of the next. A reader trusting
@@ -102,7 +102,7 @@ Faults found in the plan
      - The reset phase, with the reset switch closed and C1 driven from the
        integrator side, at n = 1 and n = 10, is among the cases of which
        postamp_loop prints the worst margin.
-     - fixed. postamp_loop prints the worst of six cases, including the reset phase at n = 1 and n = 10 with C1 driven through 2 kohm. The reset phase at n = 1 is the worst case, 79.9 degrees at ff_hot.
+     - fixed. postamp_loop prints the worst of six cases, including the reset phase at n = 1 and n = 10 with C1 driven through 2 kohm. The reset phase at n = 1 was the worst case on the first cut, 79.9 degrees at ff_hot. With the post-amplifier's own amplifier every case is at least 93.5 degrees in the sign-off run of 2026-12-23.
 
 Budget corrections that were not faults: the flicker corner of a 100 um2 lvt
 pair is nearer 16 kHz than 5 kHz, the post-amplifier's bandwidth at n = 10 is
@@ -136,7 +136,7 @@ circuit. No simulation was part of that reading. It gave the cases S1 to S5.
        of the same run after the zero frame is subtracted.
      - recovery at every corner, a row of the project's own (at most 3%), and
        one scratch run without the 5 nA frame. Status: met on the extracted
-       core at @REC@. The scratch run at tt without the overload frame read
+       core at every corner in the sign-off run of 2026-12-23 (0.003% at tt, 0.011% at ss_cold, 0.010% at ff_hot). The scratch run at tt without the overload frame read
        0.064% (schematic). vint rails at 0.025 V in the overload frame and is
        back at vcmd when the next reset opens.
    * - S2
@@ -159,7 +159,13 @@ circuit. No simulation was part of that reading. It gave the cases S1 to S5.
      - The claim that CDS removes every offset is narrowed to the stages
        before the S/H. A bench prints the offset between the two samples as an
        input current, and the zero-frame subtraction removes it.
-     - @S3@
+     - sample_offset, a row of the project's own (within 10 pA at n = 1, 3 sigma
+       of 30 fixed-seed samples). Status: met. The S/H buffers' pair and load
+       mirror were enlarged (design notes, "Offset between the two
+       sample-and-hold buffers"). The sign-off run of 2026-12-23 gives 8.1 pA
+       at n = 1, 0.8 pA at n = 10, against 11.7 pA at 1 sigma before. The
+       README states the offset and the zero-frame subtraction that removes
+       it.
    * - S4
      - Once the core is drawn, LVS reads a core schematic that uses ota_fc and
        tswitch without defining them. Under a layout fault only nets labelled
@@ -202,13 +208,22 @@ Found when the first landing was read:
        and the buffer's output noise, independent in V_i and V_f). The reset
        phase and the sum of both phases are printed beside it as
        noise_reset_pa and noise_sum_pa.
-     - @F1@
+     - fixed. The noise post script's unit tests check the held sample's
+       kT/C_H against its known answer and the combination with unequal terms
+       in both orders. In the sign-off run of 2026-12-23 the reset phase is
+       0.091 pA at tt, printed beside the row's 0.179 pA.
    * - The post-amplifier sets the noise: 0.40 of 0.47 pA at tt, 67% of the
        CDS-weighted power in ota_miller's load mirror, three quarters of it
        flicker.
      - A quieter post-amplifier with its own amplifier and a slower n = 10
        loop.
-     - @F2@
+     - fixed. The post-amplifier has its own amplifier, ota_post, with a
+       112 um2 load mirror at gm/ID 12, twice the pair's gm and a 10.2 pF
+       Miller capacitor that puts its n = 10 bandwidth near 100 kHz. The
+       integration phase fell from 0.41 to 0.57 pA to 0.14 to 0.22 pA over
+       the corners, and noise_pa is at most 0.239 pA (ff_hot, extracted core),
+       so the stretch row is met at the second of the recorded attempts
+       (design notes, "Post-amplifier").
    * - The README gave 0.548 pA as the tt noise, which was the ss_cold figure.
      - Every figure quoted in the README names its corner and run.
      - fixed.
@@ -248,3 +263,37 @@ Changes to the architecture
      - At the default tolerance the kit's flip-flops gained or lost clock edges
        in the transistor-level sequencer.
      - frames, frames_n10, linearity and power, through their shared fixture.
+   * - The post-amplifier has its own amplifier, ota_post, with a larger load
+       mirror, twice the pair's gm and a Miller capacitor that sets its n = 10
+       bandwidth near 100 kHz. ota_miller stays in the sample-and-hold
+       buffers.
+     - The post-amplifier set the channel's noise (0.40 of 0.47 pA at tt),
+       while the buffers need their faster loop.
+     - noise and noise_stretch rows, postamp_loop, frames_n10 and linearity.
+   * - The sample-and-hold buffers have a 720 um2 pair, a 288 um2 load mirror
+       and a 2.4 pF Miller capacitor.
+     - Case S3, and a buffer margin of 24 degrees at ff_hot with the larger
+       devices and the old 0.8 pF.
+     - sample_offset and buffer_loop.
+   * - The noise row's figure is the integration phase plus the two held
+       samples. The reset phase and the sum of both phases are printed
+       beside it.
+     - The first landing's figure counted the reset phase, which CDS removes.
+     - noise bench and its post script's unit tests.
+   * - The integrator core is drawn, and every channel bench simulates its
+       extraction. The core's schematics lose their estimated wire loads, its
+       input pair is eight repeated units with four dummies, and its long
+       resistors are series segments as drawn. LVS reads the three schematics
+       joined by make.
+     - Case S4, and the specification's requirement that the core be drawn
+       and re-simulated extracted.
+     - signoff/integrator_core.toml (DRC, LVS, core_pm and the planted fault
+       cf_top_plate_via), and every row of the channel's configuration.
+   * - C_F's top plate is contacted over a fifth of its area.
+     - With full contact the extraction put 10.5 fF between in and vint, and
+       the three-frame bench read 4.98% at tt against the specification's 3%.
+     - function_typical on the extracted core.
+   * - Recovery and sample_offset join the channel's benches as rows of the
+       project's own, and every bench takes vcmd from the parameter vcmd_dc.
+     - Cases S1 and S3, and the crossing runs at the ends of the vcmd range.
+     - recovery and sample_offset rows, and make crossings.

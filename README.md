@@ -17,7 +17,7 @@ sample-and-hold stages keep the output just after reset (V_i) and 80 us later
 ```
   sensor          integrator_core               postamp                  sample_hold x2
  +--------+ in  +----------------------+ vint +--------------------+ vpost +---------+ vi
- | R_S C_S+-----+ ota_fc, C_F, tswitch +------+ C1, C2, ota_miller +---+---+ S/H i   +----
+ | R_S C_S+-----+ ota_fc, C_F, tswitch +------+ C1, C2, ota_post   +---+---+ S/H i   +----
  | C_M R_M|     | clamps in at vcmd    |      | gain n = 1 or 10   |   |   +---------+
  +--------+     +---+----------+-------+      +---+----------+-----+   |   +---------+ vf
                vcmd +          + rst_int       vref+          + rst_post+---+ S/H f   +----
@@ -26,59 +26,88 @@ sample-and-hold stages keep the output just after reset (V_i) and 80 us later
  bias_gen --> bias currents for every amplifier, vref = 0.5 V
 ```
 
+The integrator core is drawn: layout/integrator_core.py places the kit's
+generated devices and writes build/gds/integrator_core.gds, which passes Magic's
+and the kit's KLayout DRC and matches its schematic in netgen. Every channel
+bench simulates the core as its extraction, and the other blocks as their
+schematics.
+
+![Integrator core layout](doc/integrator_core_layout.png)
+
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run `signoff run signoff/headstage.toml` of 2026-12-22, at the corners
-tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V,
-85 C, passives low). Noise is a .noise estimate with the CDS transfer applied,
-not a clocked noise analysis. The worst corner is given.
+The channel's figures come from the sign-off run `signoff run
+signoff/headstage.toml` of 2026-12-23, with the integrator core extracted from
+its layout and the bias generator, post-amplifier, sample-and-holds and
+sequencer as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-20 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
 
-| Row | Limit | Result | Worst at | Source |
+| Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| Input-referred noise, n = 10, 10 kS/s with CDS | at most 1.0 pA (stretch 0.5) | 0.745 pA (0.548 at tt) | ff_hot | schematic, .noise estimate |
-| Nonlinearity over plus or minus 500 pA, n = 1 | at most 0.3% | 0.017% | ff_hot | schematic |
-| Integration-node leakage, vint 0.2 V from vcmd | at most 10 pA (stretch 2) | 0.033 pA | ff_hot | schematic |
-| Clamp offset, mean plus or minus 3 sigma, 30 mismatch samples | within 8 mV | 4.8 mV | tt | schematic |
-| Integrator phase margin in reset, n = 1 and 10 | at least 55 deg | 62.9 deg | ff_hot | schematic |
-| Power, frame average | at most 400 uW | 237 uW | tt | schematic |
-| Three frames (0, 100, -300 pA), n = 1, at typical | at most 3% | 0.13% | tt | schematic |
-| Three frames, n = 1, untrimmed C_F | at most 20% | 14.8% | ff_hot | schematic |
-| Three frames (0, 10, -30 pA), n = 10, untrimmed C_F (project row) | at most 20% | 14.6% | ff_hot | schematic |
-| Recovery after a frame at n = 10 and a 5 nA overload (project row) | at most 3% | 0.014% | tt | schematic, `signoff sim` of 2026-12-23 |
-| Post-amplifier phase margin, six cases | at least 55 deg | 79.9 deg | ff_hot | schematic |
-| Sample-and-hold buffer phase margin | at least 55 deg | 66.2 deg | ff_hot | schematic |
-| Bias start-up after a 10 us supply ramp | at most 20 us | 8.95 us | ss_cold | schematic |
+| Input-referred noise, n = 10, 10 kS/s with CDS (.noise estimate) | at most 1.0 pA (stretch 0.5) | 0.179 pA | 0.150 pA | 0.239 pA |
+| Nonlinearity over plus or minus 500 pA, n = 1 | at most 0.3% | 0.010% | 0.003% | 0.037% |
+| Integration-node leakage, vint 0.2 V from vcmd | at most 10 pA (stretch 2) | | | 1.05 pA |
+| Clamp offset, mean plus or minus 3 sigma, 30 mismatch samples | within 8 mV | 3.95 mV | | |
+| Integrator phase margin in reset, n = 1 and 10 | at least 55 deg | 65.7 deg | 69.9 deg | 60.7 deg |
+| Power, frame average | at most 400 uW | 247 uW | | |
+| Three frames (0, 100, -300 pA), n = 1, at typical | at most 3% | 2.17% | | |
+| Three frames, n = 1, untrimmed C_F | at most 20% | 2.17% | 13.7% | 11.8% |
+| Three frames (0, 10, -30 pA), n = 10, untrimmed C_F (project row) | at most 20% | 2.36% | 14.0% | 11.5% |
+| Recovery after a frame at n = 10 and a 5 nA overload (project row) | at most 3% | 0.003% | 0.011% | 0.010% |
+| Offset between the two held samples at n = 1, 3 sigma of 30 samples (project row) | within 10 pA | 8.09 pA | | |
+| Post-amplifier phase margin, six cases | at least 55 deg | 93.9 deg | 93.5 deg | 94.1 deg |
+| Sample-and-hold buffer phase margin | at least 55 deg | 70.3 deg | 73.6 deg | 64.2 deg |
+| Bias start-up after a 10 us supply ramp | at most 20 us | 7.89 us | 8.95 us | 6.93 us |
 | Model against transistors, 100 pA at n = 1 | at most 2% | not built | | |
 | Sequencer bench, flow, setup and hold slack | no failure | not built | | |
 
-The noise estimate runs .noise at n = 10 in the integration phase and in the
-reset phase, weights each output spectrum with the CDS transfer
-4 sin^2(pi f dt), and adds the two powers, as Kim et al. do for the capacitive
-integrator ("Performance Comparison of Low Current Measurement Systems for
-Biomedical Applications", Section II.C). The reset phase, which a perfectly held
-sample would cancel, is counted in full, so the figure leans high. At tt it is
-0.47 pA from the integration phase and 0.41 pA from the reset phase.
+The core's own sign-off, `signoff run signoff/integrator_core.toml` of
+2026-12-23, passes DRC, LVS and its planted layout fault, and gives a reset-loop
+phase margin (core_pm, at least 55 deg) of 62.5, 66.7 and 57.6 deg at tt,
+ss_cold and ff_hot on the extraction. The core is 153.6 by 199.2 um.
 
-The recovery row comes from `signoff sim signoff/headstage.toml recovery` at
-each corner (0.014% at tt, 0.0018% at ss_cold, 0.0004% at ff_hot), after the
-sign-off run. The bench runs five frames (0 and 100 pA at n = 1, 30 pA at
-n = 10, 5 nA at n = 1, which rails vint, and 100 pA at n = 1 again) and compares
-the last frame with the first 100 pA frame after the zero frame is subtracted.
-A run at tt without the overload frame read 0.064%.
+The noise estimate runs .noise at n = 10 in the integration phase, weights the
+output spectrum with the CDS transfer 4 sin^2(pi f dt), and adds the noise of
+the two held samples (kT/C_H of the sampling gate and the buffer's output noise
+over the whole band), which are independent in V_i and V_f. The noise of the
+reset phase is frozen on C_F and C2 before V_i is held, so it cancels in
+V_f - V_i. The bench still prints it, as noise_reset_pa, and prints the sum of
+both phases as Kim et al. do for the capacitive integrator ("Performance
+Comparison of Low Current Measurement Systems for Biomedical Applications",
+Section II.C) as noise_sum_pa. In the same run they are:
 
-The error of the untrimmed channel at the corners is the MIM tolerance of C_F,
-about 13% low at ff_hot, since the reader uses the nominal 200 fF. Open items
-are listed, each with its reason, in `signoff/pending`.
+| Figure (pA, estimate) | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| Integration phase, noise_int_pa | 0.166 | 0.139 | 0.223 |
+| One held sample, noise_sample_pa | 0.048 | 0.039 | 0.060 |
+| Row figure, noise_pa | 0.179 | 0.150 | 0.239 |
+| Reset phase, removed by CDS, noise_reset_pa | 0.091 | 0.081 | 0.103 |
+| Both phases summed, noise_sum_pa | 0.189 | 0.161 | 0.245 |
+
+CDS does not remove the offset between the two sample-and-hold buffers, because
+V_i and V_f pass through different amplifiers. The sample_offset bench puts both
+on one vpost and gives 8.1 pA at n = 1 and 0.8 pA at n = 10 as mean plus
+3 sigma of 30 mismatch samples at tt. The offset is constant, so you remove it
+by subtracting a frame taken with no cell current, as the frames benches do.
+
+The untrimmed error at the corners is C_F's tolerance. The kit's MIM model puts
+C_F at 227 fF at ss_cold and 175 fF at ff_hot, while the reader divides by the
+nominal 200 fF. At tt the extraction adds 4.3 fF between in and vint to C_F,
+which reads 2.1% low. The design notes explain both.
+
+Each block's shortest bench was also run at the crossings of the
+specification's ranges and at the ends of the vcmd range (`make crossings`).
+The results are in doc/crossings.rst. Open items are listed, each with its
+reason, in `signoff/pending`.
 
 ![Three frames at typical](doc/frames_tt.png)
 
-The plot is written by `make frames` from a schematic run at tt.
+The plot is written by `make frames` from a run at tt with the extracted core.
 
 ## Using it
 
-You need the tools of this machine's image (ngspice, Yosys, the SKY130 PDK under
-`$PDK_ROOT`) and the project's sign-off command, `signoff`, which judges every
+You need the tools of this machine's image (ngspice, Yosys, Magic, netgen,
+KLayout, the SKY130 PDK under `$PDK_ROOT`) and the project's sign-off command, `signoff`, which judges every
 figure against the specification's locked limits. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on
 the pending list in `signoff/pending`.
@@ -94,9 +123,15 @@ Run the tests (build from source, pytest, then the whole sign-off):
 
 Run each block's shortest bench at the crossings of the specification's ranges
 and the linearity bench at the ends of the vcmd range, and write their table
-(described in "Crossings of the specification's ranges"):
+(described in "Crossings of the specification's ranges"). It runs two
+simulations at a time unless you set CROSSING_JOBS:
 
     make crossings
+
+Draw the integrator core, or draw it and plot it into doc/:
+
+    make layout
+    make layout-plot
 
 `make gmid` builds the gm/ID tables in `build/gmid/`, and `make sequencer`
 synthesises the phase sequencer and converts it into a SPICE subcircuit of the
@@ -120,10 +155,11 @@ kit's standard cells in `build/sequencer/`.
 | Folder | Contents |
 | --- | --- |
 | cells/ | One SPICE subcircuit per block, with the reason for each size beside the device |
+| layout/ | The integrator core's layout scripts and its plot |
 | rtl/, synth/ | The phase sequencer in SystemVerilog and its Yosys script |
 | benches/ | Plain ngspice testbenches, one per figure of the specification |
-| deltacharge/ | Python: gm/ID tables, netlist converter, CDS reader, noise estimate, crossing table |
+| deltacharge/ | Python: gm/ID tables, netlist converter, CDS reader, noise estimate, loop margins, crossing table |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| signoff/ | Sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
 | crossings/ | Configuration of the runs at the crossings of the specification's ranges, outside CI |
 | doc/ | Design review, design notes and plots |
