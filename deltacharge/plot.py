@@ -21,7 +21,7 @@ def plot(run_folder, output):
         axes.plot(data[:, 0] * 1e6, data[:, index + 1], label=name, linewidth=1)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
-    axes.set_title("Three frames at n = 1: 0, +100 pA, -300 pA (schematic, tt)")
+    axes.set_title("Three frames at n = 1: 0, +100 pA, -300 pA (extracted core, tt)")
     axes.legend(loc="upper right", ncol=4, fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
