@@ -37,29 +37,31 @@ schematics.
 ## Results
 
 The channel's figures come from the sign-off run `signoff run
-signoff/headstage.toml` of 2026-12-23, with the integrator core extracted from
-its layout and the bias generator, post-amplifier, sample-and-holds and
-sequencer as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--20 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
+signoff/headstage.toml` of 2026-12-23. Every bench that holds the integrator
+core simulates its extraction ("extracted core" below), and the bias generator,
+post-amplifier, sample-and-holds and sequencer are simulated as schematics.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and
+ff_hot (1.98 V, 85 C, passives low). A row with one corner is specified at that
+corner only.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- | --- |
-| Input-referred noise, n = 10, 10 kS/s with CDS (.noise estimate) | at most 1.0 pA (stretch 0.5) | 0.179 pA | 0.150 pA | 0.239 pA |
-| Nonlinearity over plus or minus 500 pA, n = 1 | at most 0.3% | 0.010% | 0.003% | 0.037% |
-| Integration-node leakage, vint 0.2 V from vcmd | at most 10 pA (stretch 2) | | | 1.05 pA |
-| Clamp offset, mean plus or minus 3 sigma, 30 mismatch samples | within 8 mV | 3.95 mV | | |
-| Integrator phase margin in reset, n = 1 and 10 | at least 55 deg | 65.7 deg | 69.9 deg | 60.7 deg |
-| Power, frame average | at most 400 uW | 247 uW | | |
-| Three frames (0, 100, -300 pA), n = 1, at typical | at most 3% | 2.17% | | |
-| Three frames, n = 1, untrimmed C_F | at most 20% | 2.17% | 13.7% | 11.8% |
-| Three frames (0, 10, -30 pA), n = 10, untrimmed C_F (project row) | at most 20% | 2.36% | 14.0% | 11.5% |
-| Recovery after a frame at n = 10 and a 5 nA overload (project row) | at most 3% | 0.003% | 0.011% | 0.010% |
-| Offset between the two held samples at n = 1, 3 sigma of 30 samples (project row) | within 10 pA | 8.09 pA | | |
-| Post-amplifier phase margin, six cases | at least 55 deg | 93.9 deg | 93.5 deg | 94.1 deg |
-| Sample-and-hold buffer phase margin | at least 55 deg | 70.3 deg | 73.6 deg | 64.2 deg |
-| Bias start-up after a 10 us supply ramp | at most 20 us | 7.89 us | 8.95 us | 6.93 us |
-| Model against transistors, 100 pA at n = 1 | at most 2% | not built | | |
-| Sequencer bench, flow, setup and hold slack | no failure | not built | | |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+| --- | --- | --- | --- | --- | --- |
+| Input-referred noise, n = 10, 10 kS/s with CDS (.noise estimate) | at most 1.0 pA (stretch 0.5) | 0.179 pA | 0.150 pA | 0.239 pA | extracted core |
+| Nonlinearity over plus or minus 500 pA, n = 1 | at most 0.3% | 0.010% | 0.003% | 0.037% | extracted core |
+| Integration-node leakage, vint 0.2 V from vcmd | at most 10 pA (stretch 2) | | | 1.05 pA | extracted core |
+| Clamp offset, mean plus or minus 3 sigma, 30 mismatch samples | within 8 mV | 3.95 mV | | | extracted core |
+| Integrator phase margin in reset, n = 1 and 10 | at least 55 deg | 65.7 deg | 69.9 deg | 60.7 deg | extracted core |
+| Power, frame average | at most 400 uW | 247 uW | | | extracted core |
+| Three frames (0, 100, -300 pA), n = 1, at typical | at most 3% | 2.17% | | | extracted core |
+| Three frames, n = 1, untrimmed C_F | at most 20% | 2.17% | 13.7% | 11.8% | extracted core |
+| Three frames (0, 10, -30 pA), n = 10, untrimmed C_F (project row) | at most 20% | 2.36% | 14.0% | 11.5% | extracted core |
+| Recovery after a frame at n = 10 and a 5 nA overload (project row) | at most 3% | 0.003% | 0.011% | 0.010% | extracted core |
+| Offset between the two held samples at n = 1, 3 sigma of 30 samples (project row) | within 10 pA | 8.09 pA | | | schematic |
+| Post-amplifier phase margin, six cases | at least 55 deg | 93.9 deg | 93.5 deg | 94.1 deg | schematic |
+| Sample-and-hold buffer phase margin | at least 55 deg | 70.3 deg | 73.6 deg | 64.2 deg | schematic |
+| Bias start-up after a 10 us supply ramp | at most 20 us | 7.89 us | 8.95 us | 6.93 us | extracted core |
+| Model against transistors, 100 pA at n = 1 | at most 2% | not built | | | |
+| Sequencer bench, flow, setup and hold slack | no failure | not built | | | |
 
 The core's own sign-off, `signoff run signoff/integrator_core.toml` of
 2026-12-23, passes DRC, LVS and its planted layout fault, and gives a reset-loop
