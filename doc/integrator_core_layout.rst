@@ -30,6 +30,25 @@ C_F and its delay resistors and capacitors beyond the row. Its two groups of
 PMOS each have an n-well ring at vdd. The four load units
 are at the far right, and a p-tap ring at vss surrounds the whole core.
 
+Departures from the floorplan
+-----------------------------
+
+The two PMOS loads stand side by side (A B) rather than interdigitated. Each is
+a single 6 um finger, and splitting it into two 3 um fingers would put the
+extracted devices in another model bin than the schematic's.
+
+The in net is not alone over its whole length. Inside the pair, its legs to
+the lower row's end units run 1.2 um from the vcmd legs and cross the vcmd
+track twice (met3 over met2), and near the T-switch the in track passes 1.2 um
+above the switch's first tracks (series_n, series_p and mid) for about 6 um.
+The extraction puts 61 fF on in in all, of which 4.3 fF is to vint.
+
+C_F's top plate is contacted over a fifth of its area (the generator's ccov of
+20). With full contact, Magic's extraction counts the met4 over the plate as
+9.2 fF of coupling to the bottom plate, which moved the three-frame figure at
+tt from 0.13% to 4.98% (design notes, "Feedback capacitance in the
+extraction").
+
 Ports
 -----
 
