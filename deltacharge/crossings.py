@@ -117,7 +117,7 @@ def table(figures):
         if figure.value is None:
             value, limit, status = f"none ({figure.failure})", "", "bench failed"
         else:
-            value = f"{figure.value:.4g} {figure.unit}, {figure.netlist}"
+            value = f"{figure.value:.4g} {figure.unit}"
             limit, status = figure.limit, figure.status
         lines += [
             f"   * - {figure.row}",

@@ -114,30 +114,34 @@ the three ends of the vcmd range. The linearity bench drives -500, -250, 0,
 Results
 -------
 
-Every figure comes from the schematic, in the run ``make crossings`` that
-finished on 2026-12-23. The noise figure is the .noise estimate with the CDS
-transfer applied. clamp_offset is the offset without mismatch at the crossing,
-which the table compares with the limit of the row's mean plus or minus 3 sigma.
+The figures come from the run ``make crossings CROSSING_JOBS=6`` that finished
+on 2026-12-23. Every bench that holds the integrator core (integrator_loop,
+startup, offset, leakage, noise and linearity) simulates its extraction, and
+the other blocks are simulated as schematics. signoff tags such a run
+"schematic", because not every block in it is extracted. postamp_loop and
+buffer_loop hold no part of the core, and ota_gain simulates ota_fc's
+schematic alone. The noise figure is the .noise estimate with the CDS transfer
+applied. clamp_offset is the offset without mismatch at the crossing, held to
+the limit that the specification puts on the mean plus or minus 3 sigma.
 
 .. include:: crossings_table.rst
 
-No figure misses its limit and none lies within 10% of it, so no block is
-broken at these crossings. The smallest margins are listed below.
+Every row is met at every crossing, so no block is broken there and no crossing
+joins the channel's configuration. The smallest margins are these:
 
-- Nonlinearity reaches 0.088% at ff_hot_vcmd_low and 0.071% at
-  ff_low_supply_vcmd_low, against the specification's 0.3%. At the same
-  crossing with vcmd at 0.7 V it is 0.025%. The amplifier's gain at
-  vint = 0.39 V falls to 45.4 dB and 47.7 dB there, because the folding node
-  sits highest at the fast, hot corners and leaves the output cascode little
-  headroom. This is the low end of vcmd at the fast corners, and it is the
-  nearest any crossing comes to a limit.
-- At r6 the nonlinearity is 0.0039%, with 70.7 dB of gain at vint = 0.39 V, so
-  the low end of vcmd holds at the slow, cold corner with the smallest C_F. The
-  recovered currents read 14.6% above the input there, mostly because C_F sits
-  at its low corner.
-- At ss_cold_vcmd_high (vint up to 1.01 V) the nonlinearity is 0.0039% with
-  74.1 dB of gain.
-- Noise is highest at ff_hot_low_supply, 0.754 pA against the specification's
-  1.0 pA.
-- The integrator's phase margin is lowest at ff_hot_low_supply, 61.9 degrees
-  against the specification's 55.
+- Nonlinearity is 0.077% at ff_hot_low_supply (vcmd 0.7 V), and 0.045% and
+  0.064% at ff_hot_vcmd_low and ff_low_supply_vcmd_low, against the
+  specification's 0.3%. The amplifier's gain at vint = 0.39 V falls to
+  45.4 dB and 47.7 dB in those two cases, because the folding node sits
+  highest at the fast, hot corners and leaves the output cascode little
+  headroom. The low end of vcmd at the fast corners is therefore the nearest
+  any case comes to a limit, and the NMOS cascode bias was left as it is.
+- At r6 the nonlinearity is 0.0053%, with 70.7 dB of gain at vint = 0.39 V, so
+  the low end of vcmd holds at the slow, cold corner with the smallest C_F.
+- At ss_cold_vcmd_high (vint up to 1.01 V) the nonlinearity is 0.0031% with
+  74.2 dB of gain.
+- The integrator's phase margin is lowest at ff_hot_low_supply, 59.9 degrees
+  against the specification's 55, and the buffer's 61.7 degrees there.
+- Noise is highest at ff_hot_low_supply, 0.231 pA against the specification's
+  1.0 pA and the stretch row's 0.5 pA.
+- Leakage is 1.03 to 1.05 pA at every hot crossing, against 10 pA.

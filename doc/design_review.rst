@@ -73,7 +73,7 @@ Faults found in the plan
        ss_cold, usable vcmd 0.65 to 0.75 V.
      - The crossing run at ss, 1.62 V, -20 C with the passives low, vcmd 0.65 V
        and plus and minus 500 pA, recorded when the corners are closed, and the
-       nonlinearity row at ss_cold. Status: met on the schematic. The crossing run r6 of make crossings gave 0.0039% with 70.7 dB of amplifier gain at vint = 0.39 V (see "Crossings of the specification's ranges", Results). The nonlinearity row is met at ss_cold on the schematic.
+       nonlinearity row at ss_cold. Status: met. The crossing run r6 of make crossings of 2026-12-23 gave 0.0053% with 70.7 dB of amplifier gain at vint = 0.39 V (see "Crossings of the specification's ranges", Results). The nonlinearity row is met at ss_cold on the extracted core.
    * - P1
      - At n = 10 the idle 9 Cu, if switched only on its virtual-ground side,
        joins vpost to vref. vref sits behind a filter below 1 kHz, so within a
@@ -150,7 +150,11 @@ circuit. No simulation was part of that reading. It gave the cases S1 to S5.
      - linearity at ff_hot and at ff, 1.62 V, 85 C with vcmd 0.65 V and
        +500 pA, and at ss_cold with vcmd 0.75 V and -500 pA, with the
        amplifier's open-loop gain at the end of the swing from the ota_gain
-       bench. Status: run, inside the row. @S2RUN@
+       bench. Status: run, inside the row. The run make crossings of 2026-12-23
+       (extracted core) gave 0.045% at ff_hot with vcmd 0.65 V and 0.064% at
+       ff, 1.62 V, 85 C with vcmd 0.65 V, with 45.4 and 47.7 dB of gain at
+       vint = 0.39 V, and 0.0031% at ss_cold with vcmd 0.75 V. The NMOS
+       cascode bias and the vcmd range were left as they are.
    * - S3
      - V_i and V_f pass through two different buffers, so the difference of
        their offsets stays in V_f - V_i. About 3.9 mV between them is 9.8 pA at

@@ -72,7 +72,7 @@ def test_failed_bench_recorded_and_fails(tmp_path):
     text = out.read_text()
     assert "none (signoff sim exit 1)" in text
     assert "bench failed" in text
-    assert "60.83 dB, schematic" in text
+    assert "60.83 dB" in text
 
 
 @pytest.mark.parametrize("first, second", [("integrator_loop", "missed"), ("missed", "integrator_loop")])
@@ -84,8 +84,8 @@ def test_table_carries_each_verdict(tmp_path, first, second):
     figures = crossings.collect(tmp_path / "0", [runs[0]]) + crossings.collect(tmp_path / "1", [runs[1]])
     text = crossings.table(figures)
     rows = text.split("   * - ")[2:]
-    expected = {"integrator_loop": ("58.2 deg, schematic", "met on the schematic"),
-                "missed": ("52.1 deg, schematic", "missed on the schematic")}
+    expected = {"integrator_loop": ("58.2 deg", "met on the schematic"),
+                "missed": ("52.1 deg", "missed on the schematic")}
     for row, case in zip(rows, (first, second)):
         value, status = expected[case]
         assert value in row
