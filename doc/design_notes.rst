@@ -315,9 +315,9 @@ missed on the schematic, and the channel's rows are met in spite of it.
      - white noise at most 12 nV/rtHz
      - 13.2 to 14.3 nV/rtHz at 1 MHz
      - The sinks carry the pair's current as well as their branch current,
-       and the 0.30 V output floor leaves them little headroom. In the
-       integration phase the amplifier adds 0.16 pA against 0.40 pA from the
-       post-amplifier.
+       and the 0.30 V output floor leaves them little headroom. The channel's
+       whole noise estimate is at most 0.239 pA (ff_hot, extracted core), so
+       the target was not pursued.
    * - ota_fc
      - GBW 8 to 12 MHz into 4 pF
      - 6.5 MHz at ss_cold, 12.1 MHz at ff_hot (into MIM)
