@@ -5,7 +5,7 @@ import csv
 import datetime
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 VALUE_FIELDS = ("row", "where", "value", "unit", "netlist")
@@ -73,8 +73,7 @@ def read_values(path, run, corner, verdicts):
         raise ValueError(f"{path}: no figures")
     if len(verdicts) != len(figures):
         raise ValueError(f"{path}: {len(figures)} figures against {len(verdicts)} rows of table.md")
-    return [Figure(f.run, f.row, f.corner, f.value, f.unit, f.netlist, limit, status)
-            for f, (limit, status) in zip(figures, verdicts)]
+    return [replace(figure, limit=limit, status=status) for figure, (limit, status) in zip(figures, verdicts)]
 
 
 def collect(folder, runs):

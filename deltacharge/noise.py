@@ -129,12 +129,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading spectra in {folder}", flush=True)
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        result = estimate(folder, args.gain, temperature)
-    except KeyError:
+    if "SIGNOFF_TEMP" not in os.environ:
         print("error: SIGNOFF_TEMP is not set, so the sample's kT/C_H has no temperature", file=sys.stderr)
         return 1
+    try:
+        result = estimate(folder, args.gain, float(os.environ["SIGNOFF_TEMP"]))
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
