@@ -271,7 +271,8 @@ Pair dummies on the gate nets
    The first drawing ran each end unit's gate strap on met1 past the row's
    end, across the dummy's strips, so the four dummies sat on in and vcmd
    instead of tail. LVS drops shorted dummies on both sides, so the match
-   held, but the leakage bench read 4.03 pA at ff_hot on the extraction,
+   held, but the leakage bench read 4.03 pA at ff_hot on the extraction
+   (`signoff sim signoff/headstage.toml leakage --corner ff_hot`),
    because the dummies' p+ diffusions on in face their well at tail. The end
    units now reach their legs on met2 and met3 over the dummies, whose strips
    join the tail strap. The leakage fell to 1.05 pA at ff_hot. It is still
@@ -279,11 +280,13 @@ Pair dummies on the gate nets
    are larger than the schematic's and no longer balance.
 
 Feedback capacitance in the extraction
-   With the extracted core the three-frame bench read 4.98% at tt, against
+   With the extracted core the three-frame bench read 4.98% at tt
+   (`signoff sim signoff/headstage.toml frames --corner tt`), against
    0.13% on the schematic and the specification's 3%. Magic's extraction put
    10.5 fF between in and vint beside C_F's own 200 fF, 9.2 fF of it between
    the top plate's met4 and the bottom plate. A lone C_F extracted the same
-   9.2 fF at full top-plate contact, 4.6 fF at 40% and 3.0 fF at 20%, so the
+   9.2 fF at full top-plate contact, 4.6 fF at 40% and 3.0 fF at 20%
+   (`signoff extract` of a scratch cell holding C_F alone), so the
    term scales with the met4 area over the plate. Magic's sky130 rules count
    met4 over the MIM as met4 over metal3, although the capm top plate lies
    between them, so most of it is taken to be an extraction artefact. C_F is
