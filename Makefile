@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid sequencer lvs layout layout-plot test signoff check frames crossings crossing-runs clean FORCE
+.PHONY: all gmid sequencer lvs layout layout-plot test signoff check frames noise-plot crossings crossing-runs clean FORCE
 
 all: gmid sequencer lvs layout
 
@@ -51,7 +51,11 @@ check: test signoff
 frames: all
 	signoff sim signoff/headstage.toml frames --corner tt
 	$(PYTHON) -m deltacharge.cds build/signoff/headstage.sim.frames/spec/frames/tt/frames.csv
-	$(PYTHON) -m deltacharge.plot build/signoff/headstage.sim.frames/spec/frames/tt doc/frames_tt.png
+	$(PYTHON) -m deltacharge.plot frames build/signoff/headstage.sim.frames/spec/frames/tt doc/frames_tt.png
+
+noise-plot: all
+	signoff sim signoff/headstage.toml noise --corner tt
+	$(PYTHON) -m deltacharge.plot noise build/signoff/headstage.sim.noise/spec/noise/tt doc/noise_spectra_tt.png
 
 # Crossings of the specification's ranges, outside CI
 CROSSING_CONFIG := crossings/crossings.toml
