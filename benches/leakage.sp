@@ -34,43 +34,20 @@ vforce vint vcmd dc 0.2
 
 .control
 set num_threads=1
+set numdgt=17
 save v(vdd) v(vcmd) v(vint) i(vhold) v(xcore.xreset.series_n) v(xcore.xreset.hold_n) v(xcore.xreset.mid)
-let leak = vector(4)
-let index = 0
 
-* Measure at both vint levels, gmin 1e-15 and then 1e-16
+* Solve at both vint levels, gmin 1e-15 and then 1e-16, one row each
 foreach conductance 1e-15 1e-16
   option gmin=$conductance abstol=1e-16
   foreach offset 0.2 -0.2
     alter vforce dc = $offset
     op
-
-    * Check that the switch is open and the midpoint held
-    let supply = v(vdd)
-    let closed = v(xcore.xreset.series_n)
-    let held = v(xcore.xreset.hold_n)
-    let midpoint = v(xcore.xreset.mid) - v(vcmd)
-    if closed > 0.1*supply or held < 0.9*supply or abs(midpoint) > 1e-3
-      echo "leakage: reset switch not in the integration state, no figure"
-      quit 1
-    end
-
-    let current = i(vhold)*1e12
-    echo "gmin $conductance, vint $offset V from vcmd: $&current pA into in"
-    let leak[index] = current
-    let index = index + 1
+    let gmin = $conductance
+    wrdata leakage.txt gmin v(vdd) v(vcmd) v(vint) i(vhold) v(xcore.xreset.series_n) v(xcore.xreset.hold_n) v(xcore.xreset.mid)
+    * Append only after the first row, so that a rerun in the same folder starts a new file.
+    set appendwrite
   end
 end
-
-* Combine, the larger magnitude plus the gmin difference
-let worst = max(abs(leak[0]), abs(leak[1]))
-let difference = max(abs(leak[0] - leak[2]), abs(leak[1] - leak[3]))
-echo "leak_gmin_pa = $&difference"
-if difference > 0.05
-  echo "leakage: the two gmin runs differ by more than 0.05 pA, no figure"
-  quit 1
-end
-let total = worst + difference
-echo "leak_pa = $&total"
 .endc
 .end

@@ -8,15 +8,9 @@ is 0 cell 100p
 
 .control
 set num_threads=1
-save i(vsup) v(xdut.rst_int)
+set numdgt=17
+save v(vdd) i(vsup) v(xdut.rst_int)
 tran 20n 130u
-
-* Average over the first whole frame after release
-let half = @vsup[dc]/2
-meas tran frame_start when v(xdut.rst_int)=$&half fall=1
-let frame_end = frame_start + 100u
-meas tran supply_a avg i(vsup) from=$&frame_start to=$&frame_end
-let power_uw = -supply_a*@vsup[dc]*1e6
-echo "power_uw = $&power_uw"
+wrdata power.txt v(vdd) i(vsup) v(xdut.rst_int)
 .endc
 .end

@@ -43,31 +43,10 @@ rtrkf trkfs trkf 1k
 
 .control
 set num_threads=1
+* Write every digit, because the offset is a small difference of two node voltages.
+set numdgt=17
 save v(vref) v(vpost) v(vi) v(vf) v(xshi.hold) v(xshf.hold)
 op
-
-* Check the operating point
-let vref_v = v(vref)
-let vpost_dev = v(vpost) - v(vref)
-let track_i = v(xshi.hold) - v(vpost)
-let track_f = v(xshf.hold) - v(vpost)
-echo "operating point: vref at $&vref_v V, vpost - vref = $&vpost_dev V"
-echo "hold - vpost: $&track_i V (i), $&track_f V (f)"
-if abs(vref_v - 0.5) > 0.05 or abs(vpost_dev) > 0.02
-  echo "sample_offset: post-amplifier output away from vref, no figure"
-  quit 1
-end
-if abs(track_i) > 1e-3 or abs(track_f) > 1e-3
-  echo "sample_offset: a stage is not tracking vpost, no figure"
-  quit 1
-end
-
-* Refer vf - vi to the input current, C_F = 200 fF and dt = 80 us
-let offset_mv = 1000*(v(vf) - v(vi))
-let offset_n1_pa = 1e12*200e-15*(v(vf) - v(vi))/80e-6
-let offset_n10_pa = offset_n1_pa/10
-echo "offset_mv = $&offset_mv"
-echo "offset_n1_pa = $&offset_n1_pa"
-echo "offset_n10_pa = $&offset_n10_pa"
+wrdata sample_offset.txt v(vref) v(vpost) v(xshi.hold) v(xshf.hold) v(vi) v(vf)
 .endc
 .end

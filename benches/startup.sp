@@ -36,62 +36,15 @@ xdecouple vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .control
 set num_threads=1
+set numdgt=17
 
 * Take the reference currents from the conducting operating point
 op
-let reffc = i(vsensefc)
-let refpa = i(vsensepa)
-let refsi = i(vsensesi)
-let refsf = i(vsensesf)
-echo "reference currents in A: $&reffc $&refpa $&refsi $&refsf"
-* A beta multiplier also rests near zero current. Reject a reference from that state,
-* because the ramp would then be judged against a generator that never started.
-if abs(reffc) < 2e-6 or abs(refpa) < 1e-6 or abs(refsi) < 1e-6 or abs(refsf) < 1e-6
-  echo "startup: .op did not reach the conducting state, no figure"
-  quit 1
-end
-set reffc = "$&reffc"
-set refpa = "$&refpa"
-set refsi = "$&refsi"
-set refsf = "$&refsf"
+wrdata startup_op.txt i(vsensefc) i(vsensepa) i(vsensesi) i(vsensesf)
 
 * Ramp from zero supply
 save i(vsensefc) i(vsensepa) i(vsensesi) i(vsensesf)
 tran 20n 60u 0 50n
-
-* Compare each output with its reference
-let errfc = abs(i(vsensefc) / $reffc - 1)
-let errpa = abs(i(vsensepa) / $refpa - 1)
-let errsi = abs(i(vsensesi) / $refsi - 1)
-let errsf = abs(i(vsensesf) / $refsf - 1)
-let last = length(time) - 1
-let endfc = errfc[last]
-let endpa = errpa[last]
-let endsi = errsi[last]
-let endsf = errsf[last]
-echo "final errors: $&endfc $&endpa $&endsi $&endsf"
-* A current that never comes within 5% is given the whole window, a lower bound of its settling time
-if endfc > 0.05 or endpa > 0.05 or endsi > 0.05 or endsf > 0.05
-  echo "startup: a bias current ends more than 5% from the conducting state"
-  let settle_us = 1e6 * time[last]
-else
-  * Find the last exit from the 5% band
-  meas tran leavefc when errfc=0.05 cross=last
-  meas tran leavepa when errpa=0.05 cross=last
-  meas tran leavesi when errsi=0.05 cross=last
-  meas tran leavesf when errsf=0.05 cross=last
-  let settle = leavefc
-  if leavepa > settle
-    let settle = leavepa
-  end
-  if leavesi > settle
-    let settle = leavesi
-  end
-  if leavesf > settle
-    let settle = leavesf
-  end
-  let settle_us = 1e6 * settle
-end
-print settle_us
+wrdata startup.txt i(vsensefc) i(vsensepa) i(vsensesi) i(vsensesf)
 .endc
 .end
