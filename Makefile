@@ -80,5 +80,14 @@ $(CROSSING_DIR)/%/status: FORCE
 
 FORCE:
 
+# Transient check of the noise estimate, eight seeds at two corners, outside CI
+NOISE_TRANSIENT_DIR := $(BUILD)/noise_transient
+
+.PHONY: noise-transient
+noise-transient: lvs layout
+	$(PYTHON) -m deltacharge.transient_noise run --out $(NOISE_TRANSIENT_DIR) --jobs 4
+	$(PYTHON) -m deltacharge.transient_noise compare --out $(NOISE_TRANSIENT_DIR) > $(NOISE_TRANSIENT_DIR)/result.txt; \
+		status=$$?; cat $(NOISE_TRANSIENT_DIR)/result.txt; exit $$status
+
 clean:
 	rm -rf $(BUILD)
