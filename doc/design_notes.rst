@@ -357,3 +357,21 @@ missed on the schematic, and the channel's rows are met in spite of it.
      - none in the kit's standard-cell netlists
      - The cells are simulated as the kit's own netlists, so their junction
        capacitance and switching power are somewhat low.
+
+Transient check of the noise estimate
+-------------------------------------
+
+Seeds of the transient runs
+   signoff writes .option seed=1 into every deck it runs and refuses a deck
+   that calls setseed, because a deck there is one sample. trrandom draws from
+   that generator, so every run under signoff sim repeats one sequence. The
+   first seed of each corner is a signoff sim run of noise_transient, and the
+   other seven rerun its assembled deck in ngspice with only the .option seed
+   line changed, so all eight share the corner's models and the extracted core.
+
+Repeated time points in the transient
+   The first run of ``make noise-transient`` stopped in the post script with
+   "time must rise". Every step of the source is a breakpoint, and the time
+   steps just after it go down to about 1e-17 s, which the nine digits that
+   wrdata writes by default cannot resolve. Rounded to nine digits, one run's
+   95,000 time points hold 584 repeats. The deck now sets numdgt to 17.

@@ -192,8 +192,25 @@ circuit. No simulation was part of that reading. It gave the cases S1 to S5.
      - medium
      - Eight seeded runs of seven frames in parallel, the first frame of each
        dropped, at tt and ff_hot, outside CI.
-     - Not built yet. It comes with the channel model and stands in the
-       pending list.
+     - ``make noise-transient`` of 2026-12-23, at tt and ff_hot, extracted
+       core with the other blocks as schematics. Status: agrees within 20% at
+       both corners. A seeded trrandom source in series with the core's vcmd
+       input, held for 50 ns per step and sized from the core amplifier's
+       input-referred white noise in .noise (13.54 nV/rtHz at tt,
+       13.14 nV/rtHz at ff_hot, at 1 MHz), drives eight runs of seven frames
+       at n = 10 with the phases from bench sources. With the first frame of
+       each run dropped, 48 frames remain, and 42 degrees of freedom once the
+       mean of each frame index is removed. The rms of the recovered currents
+       is 0.0616 pA at tt (95% interval 0.0508 to 0.0783 pA) against
+       0.0527 pA predicted from the integration-phase transfer to vpost, a
+       ratio of 1.17, and 0.0714 pA at ff_hot (0.0588 to 0.0907 pA) against
+       0.0658 pA, a ratio of 1.09. The prediction includes the source's sinc
+       roll-off, which lowers it by 0.5% at tt and 0.8% at ff_hot. Adding the
+       reset phase would predict 0.0566 and 0.0697 pA, only 7% and 6% more
+       for this source, and both readings lie inside the intervals, so the
+       run confirms the transfer and the CDS weighting but cannot tell the
+       two readings apart. That would take over a thousand frames. Both
+       corners use the same eight seeds, so their ratios are not independent.
 
 Found when the first landing was read:
 
