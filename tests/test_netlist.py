@@ -69,3 +69,30 @@ def test_missing_input_fails(tmp_path, capsys):
     assert netlist.main([str(CASES / "absent.v"), "-o", str(output)]) == 1
     assert "absent.v does not exist" in capsys.readouterr().err
     assert not output.exists()
+
+
+def test_routed_netlist_known_answer(tmp_path):
+    output = tmp_path / "flop.spice"
+    netlist.build(CASES / "routed.v", output, ports=["d", "clk", "q"], single_load=["clk"])
+    lines = output.read_text().splitlines()
+    assert ".subckt flop d clk q vdd vss" in lines
+    assert "xstate_0__DFF_P_ clknet_0_clk net1 vss vss vdd vdd state_0 sky130_fd_sc_hd__dfxtp_1" in lines
+    assert "xclkload0 clknet_0_clk vss vss vdd vdd open_clkload0_X sky130_fd_sc_hd__clkbuf_1" in lines
+    assert "xANTENNA_input1_A d vss vss vdd vdd sky130_fd_sc_hd__diode_2" in lines
+    assert "xTAP_0 vss vdd sky130_fd_sc_hd__tapvpwrvgnd_1" in lines
+    assert "xFILLER_0_1 vss vss vdd vdd sky130_fd_sc_hd__decap_4" in lines
+
+
+def test_port_order_must_name_every_port(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="port order d clk does not match"):
+        netlist.build(CASES / "routed.v", tmp_path / "flop.spice", ports=["d", "clk"])
+    with pytest.raises(netlist.NetlistError, match="port order d clk clk does not match"):
+        netlist.build(CASES / "routed.v", tmp_path / "flop.spice", ports=["d", "clk", "clk"])
+
+
+def test_clock_with_two_loads_fails(kit):
+    module_source = CASES / "clock_two_loads.v"
+    module = netlist.parse_verilog(module_source.read_text(), str(module_source))
+    with pytest.raises(netlist.NetlistError, match="input clk must drive one cell pin, but drives"):
+        netlist.convert(module, *kit, str(module_source), single_load=["clk"])
+    netlist.convert(module, *kit, str(module_source))
