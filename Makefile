@@ -12,14 +12,37 @@ gmid: $(BUILD)/gmid/pfet_01v8_lvt_tt.csv
 $(BUILD)/gmid/pfet_01v8_lvt_tt.csv: deltacharge/gmid.py deltacharge/kit.py
 	$(PYTHON) -m deltacharge.gmid --out $(BUILD)/gmid
 
+# Place and route the sequencer with the kit's stock OpenROAD flow
+SEQUENCER_FLOW := $(BUILD)/sequencer/flow
+SEQUENCER_WORK = $(abspath $(SEQUENCER_FLOW))
+SEQUENCER_RESULTS := $(SEQUENCER_FLOW)/results/sky130hd/sequencer/base
+SEQUENCER_SOURCES := rtl/sequencer.sv flow/sequencer/config.mk flow/sequencer/constraint.sdc
+SEQUENCER_ORFS = cd $(SEQUENCER_WORK) && TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(abspath flow/sequencer/config.mk) WORK_HOME=$(SEQUENCER_WORK) NUM_CORES=2
+SEQUENCER_PORTS := clk rst_n gain10 rst_int rst_post gain trk_i trk_f valid
+
+.PHONY: sequencer-timing
+
 sequencer: $(BUILD)/sequencer/sequencer.spice
 
-$(BUILD)/sequencer/sequencer_synth.v: rtl/sequencer.sv synth/sequencer.ys
-	mkdir -p $(BUILD)/sequencer
-	TMPDIR=/tmp yosys -q -l $(BUILD)/sequencer/yosys.log -s synth/sequencer.ys
+# Start the flow afresh, because ORFS does not track its configuration
+$(SEQUENCER_RESULTS)/6_final.v: $(SEQUENCER_SOURCES)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(SEQUENCER_FLOW)
+	mkdir -p $(SEQUENCER_FLOW)
+	$(SEQUENCER_ORFS) finish > $(SEQUENCER_WORK)/flow.log 2>&1 \
+		|| { tail -n 40 $(SEQUENCER_WORK)/flow.log; exit 1; }
 
-$(BUILD)/sequencer/sequencer.spice: $(BUILD)/sequencer/sequencer_synth.v deltacharge/netlist.py
-	$(PYTHON) -m deltacharge.netlist $< -o $@
+# Simulate the routed gates; the benches drive clk through 1 kohm, so it must see one clock buffer
+$(BUILD)/sequencer/sequencer.spice: $(SEQUENCER_RESULTS)/6_final.v deltacharge/netlist.py
+	$(PYTHON) -m deltacharge.netlist $< --ports "$(SEQUENCER_PORTS)" --single-load clk -o $@
+
+# Time the routed sequencer at both corners on every call, which takes seconds
+sequencer-timing: $(SEQUENCER_RESULTS)/6_final.v
+	rm -f $(SEQUENCER_FLOW)/timing.rpt
+	$(SEQUENCER_ORFS) TIMING_REPORT=$(SEQUENCER_WORK)/timing.rpt \
+		run RUN_SCRIPT=$(abspath flow/sequencer/timing.tcl) RUN_LOG_NAME_STEM=timing \
+		> $(SEQUENCER_WORK)/timing.log 2>&1 || { tail -n 40 $(SEQUENCER_WORK)/timing.log; exit 1; }
 
 # Join the core's schematic with its children for LVS
 lvs: $(BUILD)/lvs/integrator_core.spice
