@@ -1,0 +1,251 @@
+// Sequencer self-checking bench
+
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    localparam int PERIOD = 5000;
+    localparam int FRAME_CYCLES = 20;
+    localparam int RANDOM_CYCLES = 6000;
+    localparam int REPORTED_MISMATCHES = 20;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic gain10 = 1'b0;
+    wire rst_int, rst_post, gain, trk_i, trk_f, valid;
+
+    int seed = 1;
+    int failures = 0;
+    int checks = 0;
+
+    sequencer dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .gain10(gain10),
+        .rst_int(rst_int),
+        .rst_post(rst_post),
+        .gain(gain),
+        .trk_i(trk_i),
+        .trk_f(trk_f),
+        .valid(valid)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // Reference model
+    // frame_cycle is the row of the frame table, and 0 while the sequencer is held in reset.
+    // held_vf is set once a V_f has been held since the last reset.
+    int frame_cycle = 0;
+    bit held_vf = 1'b0;
+    int edges_since_release = 0;
+    logic model_gain = 1'bx;
+
+    // Coverage of the rules under test
+    int valid_samples = 0;
+    int gain_loads = 0;
+    int gain_holds = 0;
+    int mid_frame_resets = 0;
+    int releases = 0;
+
+    // Give the frame table's row: rst_int, rst_post, trk_i, trk_f, and whether valid may be high
+    function automatic logic [4:0] table_row(int cycle);
+        case (cycle)
+            0: return 5'b11001;
+            1: return 5'b01001;
+            2: return 5'b00100;
+            18: return 5'b00010;
+            19: return 5'b00001;
+            default: return 5'b00000;
+        endcase
+    endfunction
+
+    function automatic logic [5:0] expected_outputs();
+        logic [4:0] row = table_row(frame_cycle);
+        return {row[4:1], row[0] & held_vf, model_gain};
+    endfunction
+
+    // Clear the model as soon as rst_n is asserted
+    always @(negedge rst_n) begin
+        if (frame_cycle != 0 || held_vf) mid_frame_resets++;
+        frame_cycle = 0;
+        held_vf = 1'b0;
+        edges_since_release = 0;
+    end
+
+    always @(posedge rst_n) releases++;
+
+    // Step the model on each rising edge
+    // The release reaches the counter through two stages, so the count starts on the second
+    // rising edge after rst_n rises.
+    always @(posedge clk) begin
+        if (rst_n == 1'b0 || frame_cycle == 0) begin
+            if (model_gain !== gain10 && model_gain !== 1'bx) gain_loads++;
+            model_gain = gain10;
+        end else if (gain10 !== model_gain) begin
+            gain_holds++;
+        end
+
+        if (rst_n == 1'b1) begin
+            if (edges_since_release >= 1) begin
+                if (frame_cycle == 18) held_vf = 1'b1;
+                frame_cycle = (frame_cycle + 1) % FRAME_CYCLES;
+            end
+            if (edges_since_release < 2) edges_since_release++;
+        end
+    end
+
+    // Compare every output with the model
+    task automatic check(string when);
+        logic [5:0] actual = {rst_int, rst_post, trk_i, trk_f, valid, gain};
+        logic [5:0] expected = expected_outputs();
+        string names[6] = '{"rst_int", "rst_post", "trk_i", "trk_f", "valid", "gain"};
+
+        checks++;
+        if (expected[1]) valid_samples++;
+        if (actual !== expected) begin
+            failures++;
+            if (failures <= REPORTED_MISMATCHES) begin
+                for (int bit_index = 0; bit_index < 6; bit_index++) begin
+                    if (actual[5 - bit_index] !== expected[5 - bit_index])
+                        $display("sequencer_tb: mismatch at %0d ns (%s, cycle %0d): %s expected %b, got %b",
+                                 $time, when, frame_cycle, names[bit_index], expected[5 - bit_index],
+                                 actual[5 - bit_index]);
+                end
+            end
+        end
+    endtask
+
+    // Sample each half of every cycle, away from the edges
+    bit checking = 1'b0;
+
+    always @(posedge clk) begin
+        if (checking) begin
+            #(PERIOD / 4) check("high phase");
+            #(PERIOD / 2) check("low phase");
+        end
+    end
+
+    // Stimulus helpers
+    // Inputs change only in these slots, clear of both clock edges and of the sample points.
+    function automatic int slot(int index);
+        case (index)
+            0: return 300;
+            1: return 800;
+            2: return 1700;
+            3: return 2000;
+            4: return 2900;
+            5: return 3300;
+            6: return 4200;
+            default: return 4600;
+        endcase
+    endfunction
+
+    task automatic to_slot(int offset);
+        @(posedge clk);
+        #(offset);
+    endtask
+
+    task automatic run_cycles(int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    // Wait for a slot of the next cycle that has the given row of the frame table
+    task automatic to_cycle(int cycle, int offset);
+        int guard = 0;
+        do begin
+            @(posedge clk);
+            #1;
+            guard++;
+        end while (frame_cycle != cycle && guard <= 2 * FRAME_CYCLES);
+        if (frame_cycle != cycle) begin
+            failures++;
+            $display("sequencer_tb: the model never reached cycle %0d", cycle);
+        end
+        #(offset - 1);
+    endtask
+
+    task automatic assert_reset();
+        rst_n = 1'b0;
+        #1 check("just after assertion");
+    endtask
+
+    function automatic int random_below(int limit);
+        return $unsigned($random(seed)) % limit;
+    endfunction
+
+    initial begin
+        void'($value$plusargs("seed=%d", seed));
+        $display("sequencer_tb: seed %0d", seed);
+
+        // Power-up reset with gain10 high, then low while still in reset
+        #100 rst_n = 1'b0;
+        gain10 = 1'b1;
+        @(posedge clk);
+        checking = 1'b1;
+        run_cycles(2);
+        to_slot(slot(1));
+        gain10 = 1'b0;
+        run_cycles(2);
+
+        // Release in the low phase, then move gain10 in and out of cycle 0
+        to_slot(slot(4));
+        rst_n = 1'b1;
+        to_cycle(5, slot(2));
+        gain10 = 1'b1;
+        to_cycle(2, slot(0));
+        gain10 = 1'b0;
+        to_cycle(0, slot(5));
+        gain10 = 1'b1;
+
+        // Assert in cycle 19 while valid is high, and release in the high phase
+        to_cycle(19, slot(3));
+        assert_reset();
+        run_cycles(1);
+        to_slot(slot(1));
+        rst_n = 1'b1;
+
+        // Assert in cycle 1 while valid is high, and in cycle 18 while trk_f is high
+        to_cycle(18, slot(0));
+        to_cycle(1, slot(5));
+        assert_reset();
+        to_slot(slot(6));
+        rst_n = 1'b1;
+        to_cycle(18, slot(0));
+        assert_reset();
+        to_slot(slot(7));
+        rst_n = 1'b1;
+
+        // Pulse rst_n between two edges
+        to_cycle(10, slot(0));
+        assert_reset();
+        #499 rst_n = 1'b1;
+        to_cycle(3, slot(0));
+
+        // Random gain changes and resets
+        for (int count = 0; count < RANDOM_CYCLES; count++) begin
+            to_slot(slot(random_below(8)));
+            if (random_below(4) == 0) gain10 = ~gain10;
+            if (random_below(200) == 0) begin
+                assert_reset();
+                run_cycles(random_below(4));
+                to_slot(slot(random_below(8)));
+                rst_n = 1'b1;
+            end
+        end
+        run_cycles(2 * FRAME_CYCLES);
+
+        // Fail a bench that never exercised its rules
+        if (valid_samples == 0 || gain_loads == 0 || gain_holds == 0 || mid_frame_resets < 4
+            || releases < 4) begin
+            failures++;
+            $display("sequencer_tb: coverage too thin: %0d valid samples, %0d gain loads, %0d held gain changes, %0d mid-frame resets, %0d releases",
+                     valid_samples, gain_loads, gain_holds, mid_frame_resets, releases);
+        end
+
+        $display("sequencer_tb: %0d valid samples, %0d gain loads, %0d held gain changes, %0d mid-frame resets, %0d releases",
+                 valid_samples, gain_loads, gain_holds, mid_frame_resets, releases);
+        $display("sequencer_tb: %0d checks, %0d failures", checks, failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,56 @@
+"""Tests of the sequencer bench runner."""
+
+from pathlib import Path
+
+import pytest
+
+from deltacharge import sequencer_bench
+
+CASES = Path(__file__).parent / "cases" / "sequencer"
+
+
+def test_result_known_answer():
+    assert sequencer_bench.read_result((CASES / "finished.log").read_text(), "sequencer_tb") == (120, 7)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("cut_short.log", "did not reach its end"),
+    ("twice.log", "printed 2 results"),
+    ("garbled.log", "did not reach its end"),
+    ("no_checks.log", "made no checks"),
+])
+def test_bad_output_fails(name, message):
+    with pytest.raises(sequencer_bench.BenchError, match=message):
+        sequencer_bench.read_result((CASES / name).read_text(), "sequencer_tb")
+
+
+def test_result_of_another_bench_is_not_taken():
+    with pytest.raises(sequencer_bench.BenchError, match="sequencer_reset_tb did not reach its end"):
+        sequencer_bench.read_result((CASES / "finished.log").read_text(), "sequencer_reset_tb")
+
+
+def test_failures_add_up(tmp_path, monkeypatch, capsys):
+    results = iter([(100, 3), (200, 4)])
+    monkeypatch.setattr(sequencer_bench, "run_bench", lambda *args: next(results))
+    assert sequencer_bench.main(["--folder", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "failures = 7"
+
+
+def test_clean_rtl_passes(tmp_path, capsys):
+    assert sequencer_bench.main(["--folder", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "failures = 0"
+
+
+def test_compile_failure_prints_no_figure(tmp_path, capsys):
+    assert sequencer_bench.main(["--folder", str(tmp_path), "--rtl", str(CASES / "broken.sv")]) == 1
+    output = capsys.readouterr()
+    assert "failures =" not in output.out
+    assert "sequencer_tb did not compile" in output.err
+
+
+def test_missing_simulator_prints_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert sequencer_bench.main(["--folder", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert "failures =" not in output.out
+    assert "iverilog is not on PATH" in output.err
