@@ -1,0 +1,199 @@
+Sequencer
+=========
+
+The sequencer (rtl/sequencer.sv) is a 5-bit frame counter with registered
+outputs. The kit's stock OpenROAD flow places and routes it, and the channel's
+benches simulate the routed gates as the kit's transistor netlists. Two command
+benches of the channel's configuration check it. sequencer_bench simulates the
+RTL in Icarus, and sequencer_flow times the routed block and counts its routing
+violations.
+
+Self-checking bench
+-------------------
+
+benches/sequencer/sequencer_tb.sv drives rtl/sequencer.sv with a 200 kHz clock
+and compares every output with a reference model twice in every cycle, once in
+each clock phase. The model is written from the architecture's frame table, not
+from the RTL. It keeps the frame cycle, a flag for a held V_f and its own gain
+bit, and decodes the outputs from a copy of the table. Inputs change only at
+fixed offsets that keep clear of both clock edges and of the sample points, so
+the simulation has no races.
+
+The bench checks these rules:
+
+- Each output follows its row of the frame table in cycles 0 to 19.
+- gain follows gain10 only when loaded on the rising edge that ends cycle 0, or
+  on an edge while rst_n is low. A change of gain10 in any other cycle waits
+  for the next frame.
+- When rst_n falls, the outputs return to cycle 0 at once, with both resets
+  high and trk_i, trk_f and valid low. The bench also checks them 1 ns after
+  each assertion.
+- After rst_n rises, the count starts on the second rising edge, because the
+  release passes a rising-edge stage and then a falling-edge stage.
+- valid is high only in cycles 19, 0 and 1, and only once a V_f has been held
+  at the end of cycle 18 since the last reset. After every release, including
+  one after a reset in mid-frame, valid stays low until that first hold.
+
+The directed part asserts rst_n in cycles 19, 1 and 18, in both clock phases,
+and as a 0.5 us pulse between two edges. A random part of 6000 cycles follows,
+in which gain10 toggles in a quarter of the cycles and rst_n is pulsed in about
+one cycle in 200. The seed is fixed at 1, and you can give another with
+``+seed=N``. The bench counts the valid samples, gain loads, held gain changes,
+mid-frame resets and releases that it met, and fails if a rule went
+unexercised.
+
+Note that a single-stage release (active_n taken from the first stage) behaves
+the same in a simulation without delays. Only the flow's timing sees the
+difference, as the recovery and removal checks of the half-period path from the
+falling-edge stage.
+
+Reset test
+----------
+
+benches/sequencer/sequencer_reset_tb.sv powers the sequencer up three times,
+with every flip-flop at x, and checks every 100 ns that no output is x or z.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power-up
+     - rst_n
+     - First clock edge
+   * - held low, clock low first
+     - low from time zero
+     - rising
+   * - held low, clock high first
+     - low from time zero
+     - falling
+   * - asserted at 100 ns
+     - x, then low at 100 ns
+     - rising
+
+gain must be known from the first rising edge, and the other outputs from the
+fall of rst_n. A level held low from time zero gives the simulator no edge, so
+those outputs may stay x until the first falling edge after the first rising
+edge, when the synchroniser clears them. Each power-up then releases rst_n,
+runs 40 cycles, resets for two cycles in mid-frame and runs on, 60 cycles in
+all.
+
+Running the benches
+-------------------
+
+Run both benches from the project's root with::
+
+   python3 -m deltacharge.sequencer_bench
+
+The script compiles each bench with ``iverilog -g2012``, runs it with vvp and
+prints ``failures = N``, the sum over both benches. A missing simulator, a
+compile error, a bench that stops before its result line or one that made no
+checks gives an error and no figure. The script works in ``$SIGNOFF_DIR``
+under signoff, else in build/sequencer/bench.
+
+The planted fault valid_through_cycle_2 (tests/faults/) keeps valid high in
+cycle 2, when S/H i already tracks the next frame's V_i. With the patch applied
+by hand to a copy of the project, the script printed ``failures = 567``, all
+from the self-checking bench.
+
+Place and route
+---------------
+
+``make sequencer`` runs the stock flow ($FLOW_HOME, platform sky130hd) on
+flow/sequencer/config.mk and flow/sequencer/constraint.sdc in
+build/sequencer/flow. It then converts the routed netlist (6_final.v) into
+build/sequencer/sequencer.spice with deltacharge.netlist, in the port order
+that the channel's top level uses. ORFS does not track its own configuration,
+so a change to the RTL, the configuration or the SDC starts the flow afresh. A
+run takes 1 to 1.5 min with NUM_CORES=2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Corners
+     - slow (sky130_fd_sc_hd__ss_100C_1v60), fast (sky130_fd_sc_hd__ff_n40C_1v95)
+   * - Clock
+     - clk, 5000 ns, rising at 0 and falling at 2500 ns
+   * - Derate
+     - 0.95 early and 1.05 late, on every delay
+   * - Input and output delay
+     - 1000 ns, a fifth of the period
+   * - Input transition, output load
+     - 1.2 ns, 10 fF
+   * - HOLD_SLACK_MARGIN
+     - 0.2 ns
+   * - Die, core
+     - 60 by 60 um, core from 5 to 55 um
+
+The kit ships slow Liberty at 1.60 V and fast Liberty at 1.95 V. Of those, the
+hot slow file and the cold fast file gave this block the smaller slacks.
+
+The benches drive clk through 1 kohm, and an earlier netlist with that slow
+edge on every clock pin let flip-flops act a cycle early. In the routed netlist
+the clock tree's root buffer (clkbuf_0_clk, a clkbuf_8) is the only load on
+clk, and the converter's ``--single-load clk`` stops the build if a later run
+puts anything else there. The flow also buffers the other inputs and every
+output (clkdlybuf4s15_1, the flow's choice), and the platform keeps the lpflow
+cells out. 6_final.v leaves out the tap and fill cells, and the converter
+would keep any tap, fill, decap or diode cell that it held. The routed gates
+are simulated without their wiring capacitance.
+
+Timing and routing figures
+--------------------------
+
+Run the timing and the count with::
+
+   python3 -m deltacharge.flow
+
+The script runs ``make sequencer-timing``. make reruns the flow only when its
+sources are newer than the routed netlist, so after ``make all`` (as in CI) no
+second flow is run. flow/sequencer/timing.tcl then reads 6_final.odb, both
+Liberty corners, the source SDC and the routed parasitics (6_final.spef),
+propagates the clock and writes build/sequencer/flow/timing.rpt. The report
+holds the worst setup and hold path of each corner over every path group, with
+recovery and removal included. The script fails if check_setup reports an
+unconstrained endpoint, a missing clock, a loop or a generated-clock problem.
+
+setup_slack_ns and hold_slack_ns are the smaller of the two corners. violations
+is the DRC count after the last detailed-routing iteration plus the nets with
+antenna violations after routing, both read from 5_2_route.log. The DRC report
+5_route_drc.rpt must list as many violations as the log counts.
+
+Figures
+-------
+
+Every figure below comes from runs of 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Command and source
+   * - sequencer_bench.failures
+     - 0
+     - ``signoff sim signoff/headstage.toml sequencer_bench --corner tt``, RTL
+   * - sequencer_flow.setup_slack_ns
+     - 1500.4869
+     - ``signoff sim signoff/headstage.toml sequencer_flow --corner tt``,
+       routed layout, fast corner, from rst_n to the recovery check of
+       active_n's flip-flop
+   * - sequencer_flow.hold_slack_ns
+     - 0.2836
+     - same run, fast corner, into done's flip-flop
+   * - sequencer_flow.violations
+     - 0
+     - same run
+   * - frames.error_pct
+     - 2.1702
+     - ``signoff sim signoff/headstage.toml frames --corner tt``, extracted
+       integrator core, other blocks as schematics, routed sequencer gates
+   * - recovery.recovery_pct
+     - 0.0004
+     - ``signoff sim signoff/headstage.toml recovery --corner tt``, same
+       netlists
+
+With the netlist of synth/sequencer.ys in its place, a rerun of frames at tt
+read 2.1712%. That run took 4 min 59 s of CPU against 7 min 36 s with the
+routed netlist, which has ten more cells. Both ran beside other simulations on
+a shared machine, so the ratio is only a rough guide.
