@@ -218,7 +218,9 @@ Gain change at reset
 
 Clock edge
    1 kohm of source resistance driving 13 clock pins made flip-flops act a cycle
-   early or on the falling edge. Synthesis now inserts a clkbuf_4.
+   early or on the falling edge. Synthesis inserted a clkbuf_4, and in the
+   routed netlist the clock tree's root clkbuf_8 is clk's only load. The
+   netlist converter refuses a netlist in which clk drives more than one pin.
 
 Reset release
    The synchronised release reached the other flip-flops about 0.4 ns after the
@@ -375,3 +377,11 @@ Repeated time points in the transient
    steps just after it go down to about 1e-17 s, which the nine digits that
    wrdata writes by default cannot resolve. Rounded to nine digits, one run's
    95,000 time points hold 584 repeats. The deck now sets numdgt to 17.
+
+Routed sequencer in the channel benches
+   The routed netlist first held eight port buffers (clkdlybuf4s15_1) that the
+   flow adds on every input and output. With them, the power bench at tt took
+   4 min 10 s of CPU against 2 min 48 s with the synthesised netlist, and
+   swapping them for buf_2 gave 4 min 0 s. The flow now runs with
+   DONT_BUFFER_PORTS = 1, which gave 2 min 44 s, the same power (246.56 uW),
+   and the same slacks and routing figures.

@@ -62,9 +62,16 @@ Faults found in the plan
      - high
      - A done flag, set when V_f is held at the end of cycle 18 and cleared by
        rst_n. valid is done in cycles 19, 0 and 1.
-     - The frames bench reads currents only while valid is high. The
-       sequencer's self-checking bench is not built yet and stands in the
-       pending list. Status: built in the RTL and used by the frames bench. A transistor-level run of the synthesised sequencer outside CI (two frames and a mid-frame reset at tt, ss_cold and ff_hot) showed valid first rising at cycle 19 after each release. The self-checking bench is not built yet.
+     - The frames bench reads currents only while valid is high, and the
+       sequencer_bench row checks the valid rule in every cycle. Status: built
+       in the RTL and used by the frames bench. A transistor-level run of the
+       synthesised sequencer outside CI (two frames and a mid-frame reset at
+       tt, ss_cold and ff_hot) showed valid first rising at cycle 19 after each
+       release. The self-checking bench (sequencer_bench, 0 failures on
+       2026-12-23) compares valid with a model of the frame table in every
+       cycle, across rst_n releases and mid-frame resets, and the planted
+       fault valid_through_cycle_2, which keeps valid high in cycle 2, fails
+       it.
    * - R6
      - With the passives low, ss transistors at 1.62 V and -20 C, vcmd = 0.6 V
        and +500 pA at n = 1, vint falls below the amplifier's output floor.

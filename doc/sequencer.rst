@@ -132,9 +132,10 @@ The benches drive clk through 1 kohm, and an earlier netlist with that slow
 edge on every clock pin let flip-flops act a cycle early. In the routed netlist
 the clock tree's root buffer (clkbuf_0_clk, a clkbuf_8) is the only load on
 clk, and the converter's ``--single-load clk`` stops the build if a later run
-puts anything else there. The flow also buffers the other inputs and every
-output (clkdlybuf4s15_1, the flow's choice), and the platform keeps the lpflow
-cells out. 6_final.v leaves out the tap and fill cells, and the converter
+puts anything else there. The flow leaves the other ports unbuffered
+(DONT_BUFFER_PORTS = 1), because its port buffers made every whole-channel
+bench about 1.5 times slower (design notes, "Routed sequencer in the channel
+benches"), and the platform keeps the lpflow cells out. 6_final.v leaves out the tap and fill cells, and the converter
 would keep any tap, fill, decap or diode cell that it held. The routed gates
 are simulated without their wiring capacitance.
 
@@ -174,26 +175,18 @@ Every figure below comes from runs of 2026-12-23.
      - 0
      - ``signoff sim signoff/headstage.toml sequencer_bench --corner tt``, RTL
    * - sequencer_flow.setup_slack_ns
-     - 1500.4869
+     - 1500.5
      - ``signoff sim signoff/headstage.toml sequencer_flow --corner tt``,
        routed layout, fast corner, from rst_n to the recovery check of
        active_n's flip-flop
    * - sequencer_flow.hold_slack_ns
-     - 0.2836
-     - same run, fast corner, into done's flip-flop
+     - 0.285
+     - same run, fast corner
    * - sequencer_flow.violations
      - 0
      - same run
-   * - frames.error_pct
-     - 2.1702
-     - ``signoff sim signoff/headstage.toml frames --corner tt``, extracted
-       integrator core, other blocks as schematics, routed sequencer gates
-   * - recovery.recovery_pct
-     - 0.0004
-     - ``signoff sim signoff/headstage.toml recovery --corner tt``, same
-       netlists
 
-With the netlist of synth/sequencer.ys in its place, a rerun of frames at tt
-read 2.1712%. That run took 4 min 59 s of CPU against 7 min 36 s with the
-routed netlist, which has ten more cells. Both ran beside other simulations on
-a shared machine, so the ratio is only a rough guide.
+The channel's own figures with the routed sequencer are those of the sign-off
+run in the datasheet. With the port buffers still in the routed netlist,
+frames at tt read 2.1702% and recovery 0.0004%, and with the netlist of
+synth/sequencer.ys in its place frames read 2.1712%.

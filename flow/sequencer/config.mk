@@ -23,3 +23,8 @@ export HOLD_SLACK_MARGIN = 0.2
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.35
+
+# Leave the ports unbuffered
+# The flow's port buffers made every whole-channel bench about 1.5 times slower in ngspice,
+# and each output drives only a short wire to a block's input inverter or to the valid pin.
+export DONT_BUFFER_PORTS = 1
