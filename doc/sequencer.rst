@@ -189,4 +189,5 @@ Every figure below comes from runs of 2026-12-23.
 The channel's own figures with the routed sequencer are those of the sign-off
 run in the datasheet. With the port buffers still in the routed netlist,
 frames at tt read 2.1702% and recovery 0.0004%, and with the netlist of
-synth/sequencer.ys in its place frames read 2.1712%.
+the earlier netlist of a plain Yosys synthesis (no placement) in its place
+frames read 2.1712%.

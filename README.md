@@ -158,7 +158,7 @@ kit's standard cells in `build/sequencer/`.
 | --- | --- |
 | cells/ | One SPICE subcircuit per block, with the reason for each size beside the device |
 | layout/ | The integrator core's layout scripts and its plot |
-| rtl/, synth/ | The phase sequencer in SystemVerilog and its Yosys script |
+| rtl/ | The phase sequencer in SystemVerilog |
 | benches/ | Plain ngspice testbenches, one per figure of the specification |
 | deltacharge/ | Python: gm/ID tables, netlist converter, CDS reader, noise estimate, loop margins, crossing table |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
