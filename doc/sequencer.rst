@@ -188,6 +188,6 @@ Every figure below comes from runs of 2026-12-23.
 
 The channel's own figures with the routed sequencer are those of the sign-off
 run in the datasheet. With the port buffers still in the routed netlist,
-frames at tt read 2.1702% and recovery 0.0004%, and with the netlist of
-the earlier netlist of a plain Yosys synthesis (no placement) in its place
-frames read 2.1712%.
+frames at tt read 2.1702% and recovery 0.0004%, and with the earlier
+netlist of a plain Yosys synthesis (no placement) in its place frames read
+2.1712%.
