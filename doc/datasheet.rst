@@ -144,7 +144,228 @@ none. While rst_n is low the sequencer holds cycle 0, with both stages in reset
 and valid low. The release of rst_n is synchronised and takes effect on the
 second clock edge after it.
 
-RESULTS_PLACEHOLDER
+Results
+-------
+
+Every figure below comes from the sign-off run ``signoff run
+signoff/headstage.toml`` of 2026-12-23, unless its row names another run. In
+every bench that holds the integrator core the core is simulated as its
+extraction, and the bias generator, post-amplifier, sample-and-holds and the
+wiring between blocks as schematics with estimated wire loads. The sequencer is
+simulated as the kit's transistor netlists of its routed cells. The Netlist
+column says "extracted" for such a run and "schematic" where no part of the
+core is in the bench. signoff prints "met on the schematic" for both, because
+not every block in them is extracted. A row given at one corner is specified at
+that corner only.
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and
+capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 19
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+   * - Input-referred noise at 10 kS/s with CDS, n = 10 (.noise estimate)
+     - at most 1.0 pA (stretch 0.5)
+     - 0.179 pA
+     - 0.150 pA
+     - 0.239 pA
+     - extracted
+   * - Nonlinearity over plus or minus 500 pA at n = 1, share of 500 pA
+     - at most 0.3%
+     - 0.011%
+     - 0.003%
+     - 0.037%
+     - extracted
+   * - Integration-node leakage, vint 0.2 V from vcmd
+     - at most 10 pA (stretch 2)
+     -
+     -
+     - 1.05 pA
+     - extracted
+   * - Clamp offset, mean plus or minus 3 sigma of 30 mismatch samples
+     - within 8 mV
+     - 3.95 mV
+     -
+     -
+     - extracted
+   * - Integrator phase margin in reset, n = 1 and 10, with the sensor
+     - at least 55 deg
+     - 65.7 deg
+     - 69.9 deg
+     - 60.7 deg
+     - extracted
+   * - Power, frame average
+     - at most 400 uW
+     - 247 uW
+     -
+     -
+     - extracted
+   * - Model against transistors, CDS output for 100 pA at n = 1
+     - at most 2%
+     - MODEL_TT
+     - MODEL_SS
+     - MODEL_FF
+     - model and extracted
+   * - Three frames (0, 100 pA, -300 pA) at n = 1, nominal C_F
+     - at most 3%
+     - 2.17%
+     -
+     -
+     - extracted
+   * - Three frames at n = 1, untrimmed C_F
+     - at most 20%
+     - 2.17%
+     - 13.7%
+     - 11.8%
+     - extracted
+   * - Three frames (0, 10 pA, -30 pA) at n = 10, untrimmed C_F
+     - at most 20%
+     - 2.36%
+     - 14.0%
+     - 11.5%
+     - extracted
+   * - Recovery of 100 pA after 30 pA at n = 10 and a 5 nA overload
+     - at most 3%
+     - 0.001%
+     - 0.012%
+     - 0.012%
+     - extracted
+   * - Offset between the held samples at n = 1, mean plus or minus 3 sigma of 30 samples
+     - within 10 pA
+     - 8.09 pA
+     -
+     -
+     - schematic
+   * - Post-amplifier phase margin, n = 1 and 10, tracking and holding load
+     - at least 55 deg
+     - 93.9 deg
+     - 93.5 deg
+     - 94.1 deg
+     - schematic
+   * - Sample-and-hold buffer phase margin into 2 pF
+     - at least 55 deg
+     - 70.3 deg
+     - 73.6 deg
+     - 64.2 deg
+     - schematic
+   * - Bias current within 5% of final after a 10 us supply ramp
+     - at most 20 us
+     - 7.89 us
+     - 8.95 us
+     - 6.93 us
+     - extracted
+   * - Sequencer self-checking bench and reset test
+     - no failure
+     - 0 failures
+     -
+     -
+     - RTL
+   * - Sequencer worst setup and hold slack, slow and fast Liberty with a 5% derate
+     - at least 0 ns
+     - 1500.5 ns, 0.285 ns
+     -
+     -
+     - routed layout
+   * - Sequencer routing violations
+     - none
+     - 0
+     -
+     -
+     - routed layout
+
+The rows for recovery, the n = 10 frames and the offset between the held
+samples are the project's own. The sequencer's rows are judged once, because
+the flow times the kit's own slow and fast Liberty corners.
+
+The drawn core has its own sign-off, ``signoff run
+signoff/integrator_core.toml`` of 2026-12-23. It passes Magic's DRC, the kit's
+KLayout DRC, LVS in netgen and its planted layout fault, and its reset loop on
+the extraction has 62.5, 66.7 and 57.6 deg of phase margin (core_pm, at least
+55 deg) at tt, ss_cold and ff_hot. The core is 153.6 by 199.2 um.
+
+Three frames
+~~~~~~~~~~~~
+
+.. image:: frames_tt.png
+
+The plot shows vint, vpost, vi and vf of the frames bench at tt in the sign-off
+run, with 0, +100 pA and -300 pA in three successive frames at n = 1. The CDS
+reader recovers -0.008, 97.82 and -293.78 pA, so the 100 pA and -300 pA frames
+read 2.17% and 2.08% low after the zero frame is subtracted. At tt the
+extraction adds 4.3 fF between in and vint to C_F, and that is most of the
+error. At the other corners the error is C_F's MIM tolerance (227 fF at ss_cold
+and 175 fF at ff_hot, against the 200 fF that the reader divides by).
+
+Noise
+~~~~~
+
+The noise bench runs .noise at n = 10 in the integration phase and in the
+reset phase, weights each output spectrum at vpost with the CDS transfer
+4 sin^2(pi f dt), and adds the noise of the two held samples (kT/C_H of the
+sampling gate and the buffer's output noise over the whole band). The reset
+phase's noise is frozen on C_F and C2 before V_i is held, so CDS removes it.
+It is printed beside the row figure, with the sum of both phases as Kim et al.
+add them ("Performance Comparison of Low Current Measurement Systems for
+Biomedical Applications", Section II.C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (pA rms, .noise estimate, extracted)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Integration phase, noise_int_pa
+     - 0.166
+     - 0.139
+     - 0.223
+   * - One held sample, noise_sample_pa
+     - 0.048
+     - 0.039
+     - 0.060
+   * - Row figure, noise_pa
+     - 0.179
+     - 0.150
+     - 0.239
+   * - Reset phase, removed by CDS, noise_reset_pa
+     - 0.091
+     - 0.081
+     - 0.103
+   * - Both phases summed, noise_sum_pa
+     - 0.189
+     - 0.161
+     - 0.245
+
+.. image:: noise_spectra_tt.png
+
+The plot is written by ``make noise-plot`` from ``signoff sim
+signoff/headstage.toml noise --corner tt`` of 2026-12-23 (extracted core). The
+peak near 200 Hz is the bench's operating-point fixture, 10 Gohm across the
+integrator and the post-amplifier, where the CDS weight is below 2e-3. Of the
+integration phase's CDS-weighted noise power, 84% lies between 1 kHz and
+1 MHz and 0.6% below 1 kHz.
+
+The seeded transient check of this estimate (design review, case S5) drove
+eight runs of seven frames with a trrandom source sized from the integrator
+amplifier's white noise, at tt and ff_hot (``make noise-transient`` of
+2026-12-23, extracted core). The rms of the recovered currents was 1.17 and
+1.09 times the estimate from the .ac transfer and the CDS weight, inside the
+20% that the check allows.
+
+MODEL_SECTION
+
+Linearity
+~~~~~~~~~
+
+LINEARITY_SECTION
+
 
 Using the channel
 -----------------
