@@ -1,0 +1,4 @@
+* Alpha, schematic
+.subckt alpha a b
+r1 a b 2k
+.ends

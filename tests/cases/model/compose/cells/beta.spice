@@ -1,0 +1,4 @@
+* Beta
+.subckt beta a b
+xalpha a b alpha
+.ends

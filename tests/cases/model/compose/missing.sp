@@ -1,0 +1,3 @@
+* missing: a bench whose include is absent
+.include cells/gamma.spice
+.end

@@ -1,0 +1,2 @@
+.include cells/beta.spice
+.end
