@@ -82,3 +82,26 @@ FORCE:
 
 clean:
 	rm -rf $(BUILD)
+
+# Model records, outside CI
+# The model bench runs two simulations of its own, so it takes one corner at a time.
+MODEL_RECORDS := $(BUILD)/model_records
+MODEL_CORNERS := tt,ss_cold,ff_hot
+MODEL_SIM := signoff sim --corner $(MODEL_CORNERS)
+MODEL_RUN := $(MODEL_SIM) -j 1 --out $(MODEL_RECORDS)/model signoff/headstage.toml model
+MODEL_NOISE_RUN := $(MODEL_SIM) -j 2 --out $(MODEL_RECORDS)/noise signoff/headstage.toml noise
+MODEL_LINEARITY_RUN := $(MODEL_SIM) -j 2 --out $(MODEL_RECORDS)/linearity signoff/headstage.toml linearity
+
+.PHONY: model-records model-record-files
+
+model-records: all
+	$(MODEL_RUN)
+	$(MODEL_NOISE_RUN)
+	$(MODEL_LINEARITY_RUN)
+	$(MAKE) --no-print-directory model-record-files
+
+# Write the record from the runs above
+model-record-files:
+	$(PYTHON) -m deltacharge.model_records $(MODEL_RECORDS) --out doc --corners $(MODEL_CORNERS) \
+		--command "make model-records" --command "$(MODEL_RUN)" --command "$(MODEL_NOISE_RUN)" \
+		--command "$(MODEL_LINEARITY_RUN)"

@@ -3,7 +3,7 @@
 
 * Lower gmin from 1e-12 to 1e-15
 * At the default, gmin across the reset switch's junctions puts about 0.4 pA into in at tt, and
-* the summing node's junctions take 0.6% off the post-amplifier's gain.
+* the summing node's junctions take 0.65% off the post-amplifier's gain.
 .option gmin=1e-15
 
 * Start the gain bit at n = 1
@@ -21,11 +21,11 @@ is 0 cell dc {cell_current}
 
 .control
 set num_threads=1
-save v(vi) v(vf) v(valid) v(xdut.trk_i) v(xdut.trk_f) v(xdut.gain) v(xdut.vint) v(xdut.vpost) v(xdut.vref)
+save v(vi) v(vf) v(valid) v(xdut.trk_i) v(xdut.trk_f) v(xdut.gain) v(xdut.vint) v(xdut.vpost)
 tran 20n 116u
 let start = v(xdut.gain)[0]
 echo "gain_bit_at_start = $&start"
 wrdata model_frame.txt v(vi) v(vf) v(valid) v(xdut.trk_i) v(xdut.trk_f)
-wrdata model_frame_nodes.txt v(xdut.vint) v(xdut.vpost) v(xdut.vref)
+wrdata model_frame_nodes.txt v(xdut.vint) v(xdut.vpost)
 .endc
 .end

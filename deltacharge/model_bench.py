@@ -261,8 +261,8 @@ def closed_loop(frequency, gain, reference=MID_BAND):
 def ramp_gain(data, vdd):
     """Post-amplifier gain from its ramp, read just before each S/H's hold edge."""
     time, vint, vpost = data[:, 0], data[:, 1], data[:, 2]
-    hold_i = frames.crossings(time, data[:, 5], vdd / 2, rising=False)
-    hold_f = frames.crossings(time, data[:, 6], vdd / 2, rising=False)
+    hold_i = frames.crossings(time, data[:, 3], vdd / 2, rising=False)
+    hold_f = frames.crossings(time, data[:, 4], vdd / 2, rising=False)
     if len(hold_i) != 1 or len(hold_f) != 1:
         raise SimulationError(f"{len(hold_i)} V_i and {len(hold_f)} V_f holds, expected one each")
     first, last = hold_i[0] - BEFORE_HOLD, hold_f[0] - BEFORE_HOLD
@@ -356,7 +356,7 @@ def measure(runner, vdd, temperature, frame_current=FRAME_CURRENT):
 
     # Post-amplifier gain on the frame's ramp at n = 1
     folder = runner.run("model_post", {"vint_slope": -frame_current / c_f})
-    post_gain = ramp_gain(wrdata.read(folder / "model_post.txt", columns=6), vdd)
+    post_gain = ramp_gain(wrdata.read(folder / "model_post.txt", columns=4), vdd)
 
     # Post-amplifier at n = 10 and the held sample's noise
     folder = runner.run("model_post_ac")
@@ -425,7 +425,7 @@ def main(argv=None):
             raise SimulationError(f"the gain bit started at {start:.3f} V, not at n = 1")
         record = frame_record(wrdata.read(frame_folder / "model_frame.txt", columns=len(frames.SIGNALS)), vdd)
         measured = record.v_f - record.v_i
-        vint_step, post_gain = frame_steps(wrdata.read(frame_folder / "model_frame_nodes.txt", columns=3), record)
+        vint_step, post_gain = frame_steps(wrdata.read(frame_folder / "model_frame_nodes.txt", columns=2), record)
 
         parts = model.channel_noise(channel)
         (folder / "model_parameters.json").write_text(json.dumps(asdict(channel), indent=2) + "\n")

@@ -357,3 +357,50 @@ missed on the schematic, and the channel's rows are met in spite of it.
      - none in the kit's standard-cell netlists
      - The cells are simulated as the kit's own netlists, so their junction
        capacitance and switching power are somewhat low.
+
+Channel model
+-------------
+
+The runs below are the model bench's own decks, composed with the sign-off
+header and netlist of the corner (the integrator core's extraction and the
+other blocks' schematics), and run one at a time outside ``signoff``. The
+bench itself is ``signoff sim signoff/headstage.toml model --corner CORNER``.
+
+Frame at the default gmin
+   The first transistor frame gave 39.155 mV for 100 pA at n = 1 at tt, while
+   the model's vint step, 38.86 mV, left it 0.7% short. At ngspice's default
+   gmin of 1e-12 S the reset switch's junctions put about 0.4 pA into in, as
+   the leakage bench found, and the summing node's junctions took 0.65% off
+   the post-amplifier's gain in a ramp run of the post-amplifier alone. The
+   frame and the post-amplifier's ramp now run at a gmin of 1e-15, and the ramp
+   at a reltol of 1e-4 as in the frame, which moved its gain from 1.00012 to
+   0.99956.
+
+Gain bit at start-up
+   With gmin lowered, the frame's post-amplifier gain read 1.0023 against
+   0.99956 in the ramp run. The sequencer's gain flip-flop has no reset and
+   came out of the operating point at n = 10. Its change to n = 1 in the first
+   cycle kicked vref by 0.22 mV, and vref's filter (240 us at tt) was still
+   recovering during the frame. A nodeset on the flip-flop was lost in gmin
+   stepping, so the frame deck now sets the slave latch by .ic and fails
+   unless the gain bit starts low. The frame's gain is then 0.99956, and the
+   model is 0.086% from the transistors at tt.
+
+ota_fc's noise measured open loop
+   ota_fc's input noise was first taken with in grounded by 1 F and the loop
+   closed by a 1 GH choke, which gave 13.2 nV/rtHz white at tt, and the
+   model's noise was 0.124 pA against the noise bench's 0.179 pA. In the
+   integration loop, vint carries 1.5 times more noise than that density times
+   1 + C_in/C_F, and a run with 300 fF more on in showed that only about
+   13 nV/rtHz of it scales with C_in. The rest enters in through the input
+   pair's capacitance to its common source, which a grounded in hides. The
+   core's noise is now taken at vint in the integration loop with the sensor,
+   divided by 1 + C_in/C_F (20.5 nV/rtHz white at tt), and the model then
+   gives 0.171 pA at tt.
+
+Amplifier noise through vref
+   ota_post and ota_miller were first driven from vref, and the white and
+   flicker fit missed their input noise by 79% and 66%, because vref carries
+   about 470 nV/rtHz of its filter resistor's noise below 600 Hz. The
+   post-amplifier's noise is now taken with its reference from a quiet source,
+   and vref's noise is a term of its own, fitted with its filter's pole.

@@ -365,7 +365,7 @@ def ramp_waves(gain, swap=False):
     trk_f = np.where((time >= 90e-6) & (time < 95e-6), 1.8, 0.0)
     if swap:
         trk_i, trk_f = trk_f, trk_i
-    return np.column_stack([time, vint, vpost, vpost, vpost, trk_i, trk_f])
+    return np.column_stack([time, vint, vpost, trk_i, trk_f])
 
 
 @pytest.mark.parametrize("gain", [1.0, 10.0, 0.997])

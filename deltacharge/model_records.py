@@ -1,0 +1,237 @@
+"""Model records: linearity and noise against sample rate."""
+
+import argparse
+import datetime
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from deltacharge import cds, frames, model, model_bench  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+FULL_SCALE = 500e-12
+SWEEP_POINTS = 101
+TRANSISTOR_CURRENTS = (-500e-12, -250e-12, 0.0, 250e-12, 500e-12)
+RATES = np.arange(1, 21) * 1e3
+TABLE_RATES = (1e3, 2e3, 5e3, 10e3, 20e3)
+R_F = 25e6
+NOISE_PARTS = ("window", "sampled", "post", "vref", "sample")
+ESTIMATE_FIGURES = ("noise_int_pa", "noise_sample_pa", "noise_pa")
+AGREEMENT_FIGURES = ("model_mv", "transistor_mv", "error_pct")
+WRITTEN = "Written by python3 -m deltacharge.model_records"
+
+
+def run_folder(runs, bench, corner):
+    return Path(runs) / bench / "spec" / bench / corner
+
+
+def deviation(expected, measured, full_scale=FULL_SCALE):
+    """Deviation of each point from the least-squares line, as a percentage of full scale."""
+    expected, measured = np.asarray(expected, dtype=float), np.asarray(measured, dtype=float)
+    slope, intercept = np.polyfit(expected, measured, 1)
+    if slope <= 0:
+        raise ValueError(f"recovered current falls as the input rises (slope {slope:g})")
+    return (measured - (slope * expected + intercept)) / slope / full_scale * 100
+
+
+def linearity_sweep(channel, points=SWEEP_POINTS, full_scale=FULL_SCALE):
+    """The model's CDS output, recovered current and deviation over plus or minus full scale at n = 1."""
+    currents = np.linspace(-full_scale, full_scale, points)
+    outputs = np.array([model.cds_output(channel, current, 1) for current in currents])
+    recovered = model.recovered_current(outputs, 1)
+    return currents, outputs, deviation(currents, recovered)
+
+
+def transistor_deviation(record, expected=TRANSISTOR_CURRENTS):
+    """Deviation of each frame of a linearity run, read from its frame record."""
+    currents = [cds.current(frame, 1) for frame in cds.read_record(record)]
+    if len(currents) != len(expected):
+        raise ValueError(f"{record}: {len(currents)} frames, expected {len(expected)}")
+    return deviation(expected, currents)
+
+
+def noise_against_rate(channel, rates=RATES):
+    """The channel's noise at n = 10 and the TIA's over f_s/2, with the same amplifier, at each rate."""
+    capacitive = np.array([model.channel_noise(channel, rate)["total"] for rate in rates])
+    resistive = np.array([model.resistive_noise(channel.core_noise, channel.sensor, R_F, channel.temperature, rate / 2)
+                          for rate in rates])
+    return capacitive, resistive
+
+
+def dominant(parts):
+    name = max(NOISE_PARTS[1:], key=lambda key: parts[key])
+    share = parts[name] ** 2 / parts["total"] ** 2
+    return name, share
+
+
+def write_csv(path, header, columns, source):
+    with open(path, "w") as handle:
+        handle.write(f"# {WRITTEN} from {source}; do not edit\n")
+        handle.write(",".join(header) + "\n")
+        for row in zip(*columns):
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    print(f"wrote {path}", flush=True)
+
+
+def plot_linearity(path, sweeps, transistors):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, (currents, _, deviations) in sweeps.items():
+        line, = axes.plot(currents * 1e12, deviations, label=f"model, {corner}", linewidth=1)
+        if corner in transistors:
+            axes.plot(np.array(TRANSISTOR_CURRENTS) * 1e12, transistors[corner], "o", color=line.get_color(),
+                      label=f"transistors, {corner}", markersize=4)
+    axes.set_xlabel("cell current (pA), n = 1")
+    axes.set_ylabel("deviation from line (% of 500 pA)")
+    axes.set_title("Linearity: model (101 points) and the linearity bench (5 frames)", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"wrote {path}", flush=True)
+
+
+def plot_noise(path, rates, noise):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, (capacitive, resistive) in noise.items():
+        line, = axes.plot(rates / 1e3, capacitive * 1e12, label=f"channel, n = 10, {corner}", linewidth=1)
+        axes.plot(rates / 1e3, resistive * 1e12, "--", color=line.get_color(), label=f"25 Mohm TIA, {corner}",
+                  linewidth=1)
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlabel("sample rate (kS/s)")
+    axes.set_ylabel("input noise (pA rms)")
+    axes.set_title("Model noise against sample rate", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"wrote {path}", flush=True)
+
+
+def table(header, rows):
+    """An RST list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return lines + [""]
+
+
+def record(runs, out, corners, commands, date):
+    """Read the runs, write the CSV files, the plots and the record, and return the record's path."""
+    channels, agreement, estimates, sweeps, transistors, parts, noise = {}, {}, {}, {}, {}, {}, {}
+    netlists = set()
+    for corner in corners:
+        folder = run_folder(runs, "model", corner)
+        print(f"reading {folder}", flush=True)
+        channels[corner] = model.read_parameters(folder / "model_parameters.json")
+        netlists.add(model_bench.check_netlist(folder / "cells.spice"))
+        agreement[corner] = model_bench.read_figures(folder / "command.log", AGREEMENT_FIGURES)
+        estimates[corner] = model_bench.read_figures(run_folder(runs, "noise", corner) / "post.log", ESTIMATE_FIGURES)
+        sweeps[corner] = linearity_sweep(channels[corner])
+        transistors[corner] = transistor_deviation(run_folder(runs, "linearity", corner) / "frames.csv")
+        parts[corner] = model.channel_noise(channels[corner])
+        noise[corner] = noise_against_rate(channels[corner])
+    if len(netlists) != 1:
+        raise ValueError("the corners' runs simulated different netlists")
+    netlist = netlists.pop()
+
+    out = Path(out)
+    source = f"the runs in {runs}"
+    header = ["current_pa"] + [f"{name}_{corner}" for corner in corners for name in ("output_mv", "deviation_pct")]
+    columns = [sweeps[corners[0]][0] * 1e12]
+    for corner in corners:
+        columns += [sweeps[corner][1] * 1e3, sweeps[corner][2]]
+    write_csv(out / "model_linearity.csv", header, columns, source)
+    plot_linearity(out / "model_linearity.png", sweeps, transistors)
+    header = ["rate_ksps"] + [f"{name}_{corner}" for corner in corners for name in ("channel_pa", "tia_pa")]
+    columns = [RATES / 1e3]
+    for corner in corners:
+        columns += [noise[corner][0] * 1e12, noise[corner][1] * 1e12]
+    write_csv(out / "model_noise_rate.csv", header, columns, source)
+    plot_noise(out / "model_noise_rate.png", RATES, noise)
+
+    lines = [f".. {WRITTEN}; do not edit.", "", "Model records", "=============", "",
+             f"These records were written on {date} from the runs of ``make model-records``, at "
+             f"{', '.join(corners)}:", "", "::", ""]
+    lines += [f"   {command}" for command in commands]
+    lines += ["",
+              "The model's parameters come from block simulations of the corner, and those simulate "
+              f"{netlist}. The transistor figures come from the model bench's frame, the noise bench "
+              "(a .noise estimate) and the linearity bench, on the same netlists.", "",
+              "Agreement at 100 pA", "-------------------", "",
+              "The model bench compares the model's CDS output for 100 pA at n = 1 with one transistor frame. "
+              "The specification allows 2%.", ""]
+    lines += table(["Corner", "Model (mV)", "Transistors (mV)", "Difference (%)"],
+                   [[corner, f"{agreement[corner]['model_mv']:.3f}", f"{agreement[corner]['transistor_mv']:.3f}",
+                     f"{agreement[corner]['error_pct']:.3f}"] for corner in corners])
+
+    lines += ["Linearity", "---------", "",
+              f"The model was swept over {SWEEP_POINTS} currents from -500 to +500 pA at n = 1 and read as the CDS "
+              "reader does. The deviation is taken from the least-squares line, as a share of 500 pA. The "
+              "transistor column is the linearity bench's five frames (model_linearity.csv holds the sweep).", ""]
+    lines += table(["Corner", "Model, 101 points (%)", "Transistors, 5 frames (%)"],
+                   [[corner, f"{np.max(np.abs(sweeps[corner][2])):.4f}", f"{np.max(np.abs(transistors[corner])):.4f}"]
+                    for corner in corners])
+    lines += [".. image:: model_linearity.png", ""]
+
+    lines += ["Noise against the .noise estimate", "---------------------------------", "",
+              "Both columns are at n = 10 and 10 kS/s in pA rms. The model's window term is Kim et al.'s "
+              "equation 11 on the sensor's admittance over 5 kHz, and is part of the sampled term, so the "
+              "model's total adds the sampled, post-amplifier, vref and two held-sample terms. The estimate "
+              "is the noise bench's noise_pa, with its integration phase and one held sample beside it.", ""]
+    rows = []
+    for corner in corners:
+        model_parts, estimate = parts[corner], estimates[corner]
+        name, share = dominant(model_parts)
+        rows.append([corner] + [f"{model_parts[key] * 1e12:.4f}" for key in NOISE_PARTS + ("total",)]
+                    + [f"{estimate[key]:.4f}" for key in ESTIMATE_FIGURES]
+                    + [f"{model_parts['total'] * 1e12 / estimate['noise_pa']:.2f}", f"{name} ({share:.0%})"])
+    lines += table(["Corner", "Window", "Sampled", "Post-amplifier", "vref", "One sample", "Model total",
+                    ".noise integration", ".noise one sample", ".noise total", "Model / .noise", "Dominant term"],
+                   rows)
+
+    lines += ["Noise against sample rate", "-------------------------", "",
+              "The channel runs at n = 10 with dt at 80% of the frame. The TIA has R_F = 25 Mohm, the same "
+              "amplifier noise (ota_fc's in the integration loop) and the same sensor, over a band of half the "
+              "sample rate from 1 Hz. Figures are in pA rms (model_noise_rate.csv holds every rate).", ""]
+    rows = []
+    for rate in TABLE_RATES:
+        index = int(np.argmin(np.abs(RATES - rate)))
+        rows.append([f"{rate / 1e3:g}"] + [f"{noise[corner][k][index] * 1e12:.3f}" for corner in corners
+                                            for k in (0, 1)])
+    lines += table(["Rate (kS/s)"] + [f"{name}, {corner}" for corner in corners for name in ("Channel", "TIA")], rows)
+    lines += [".. image:: model_noise_rate.png", ""]
+
+    path = out / "model_records.rst"
+    path.write_text("\n".join(lines))
+    print(f"wrote {path}", flush=True)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", help="folder holding the model, noise and linearity runs of signoff sim")
+    parser.add_argument("--out", default="doc", help="folder for the CSV files, plots and record")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--command", action="append", default=[], help="a command of the run, for the record")
+    args = parser.parse_args(argv)
+    corners = tuple(args.corners.split(","))
+    date = datetime.date.today().isoformat()
+    try:
+        record(args.runs, args.out, corners, args.command, date)
+    except (OSError, ValueError, model.ParameterError, model_bench.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
