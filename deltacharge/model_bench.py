@@ -112,7 +112,7 @@ def check_netlist(netlist):
     if missing:
         raise SimulationError(f"{netlist} defines no {', '.join(missing)}")
     if "integrator_core, extracted" in Path(netlist).read_text():
-        return "the integrator core's extraction, the other blocks' schematics"
+        return "the integrator core's extraction and the other blocks' schematics"
     return "the schematics of every block"
 
 
