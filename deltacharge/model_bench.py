@@ -430,11 +430,12 @@ def main(argv=None):
         parts = model.channel_noise(channel)
         (folder / "model_parameters.json").write_text(json.dumps(asdict(channel), indent=2) + "\n")
     except (OSError, ValueError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    finally:
         if frame is not None and frame.poll() is None:
             frame.kill()
             frame.wait()
-        print(f"error: {error}", file=sys.stderr)
-        return 1
 
     print("note: model figures come from the channel model with parameters from block simulations of this "
           "corner's netlist; the transistor frame is the whole channel with the sequencer")

@@ -432,3 +432,19 @@ def test_corner_header_checked():
 def test_netlist_without_the_channel_refused():
     with pytest.raises(model_bench.SimulationError, match="bias_gen"):
         model_bench.check_netlist(COMPOSE / "netlist.spice")
+
+
+RUNNER = CASES / "runner"
+
+
+def test_runner_reads_a_deck_that_runs(tmp_path):
+    runner = model_bench.Runner(tmp_path, RUNNER / "header.spice", COMPOSE / "netlist.spice", RUNNER)
+    folder = runner.run("divider")
+    assert model_bench.read_figures(folder / "run.log", ["level"])["level"] == pytest.approx(0.9, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["broken", "failed_measure"])
+def test_runner_refuses_a_failed_simulation(tmp_path, name):
+    runner = model_bench.Runner(tmp_path, RUNNER / "header.spice", COMPOSE / "netlist.spice", RUNNER)
+    with pytest.raises(model_bench.SimulationError):
+        runner.run(name)

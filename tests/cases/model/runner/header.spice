@@ -1,0 +1,2 @@
+* header of a test corner
+.param vdd=1.8
