@@ -10,7 +10,7 @@
 * The bit has no reset, and the operating point leaves it at n = 10. Its change in the first
 * cycle kicks vref by 0.2 mV, and vref's 240 us filter then adds 0.23% to the frame. A nodeset
 * is lost in the gmin stepping, so the flip-flop's slave latch is set by .ic.
-.ic v(xdut.xseq.x_49_.a_1591_413#)={vdd} v(xdut.xseq.x_49_.a_791_264#)=0
+.ic v(xdut.xseq.xgain__DFFE_PP_.a_1591_413#)={vdd} v(xdut.xseq.xgain__DFFE_PP_.a_791_264#)=0
 
 * gain 1
 vgain gains 0 0

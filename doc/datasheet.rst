@@ -359,12 +359,163 @@ amplifier's white noise, at tt and ff_hot (``make noise-transient`` of
 1.09 times the estimate from the .ac transfer and the CDS weight, inside the
 20% that the check allows.
 
-MODEL_SECTION
+Channel model
+~~~~~~~~~~~~~
+
+The channel model (deltacharge/model.py, described in doc/model.rst) predicts
+V_f - V_i from parameters that block simulations measure at the corner: C_F and
+the input capacitance of the extracted core, ota_fc's open-loop gain, bandwidth
+and noise, the leakage at vint 0.2 V either side of vcmd, the clamp offset, the
+post-amplifier's gain, pole and noise, and the held-sample error and noise. The
+model bench compares it with one transistor frame of the whole channel at
+100 pA and n = 1 (row model_agreement above). In the sign-off run the two CDS
+outputs are MODEL_OUTPUTS.
+
+The model's noise at n = 10 and 10 kS/s, from ``make model-records`` of
+2026-12-23 (model, with parameters from the extracted core and the other
+blocks' schematics), lies within 15% of the .noise estimate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pA rms at n = 10, 10 kS/s
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Window on the current noise e_M Y_M (Kim et al., equation 11), model
+     - 0.019
+     - 0.019
+     - 0.021
+   * - Sampled voltage term e_M (1 + C_in/C_F), model
+     - 0.138
+     - 0.129
+     - 0.173
+   * - Post-amplifier, model
+     - 0.066
+     - 0.069
+     - 0.064
+   * - vref, model
+     - 0.031
+     - 0.028
+     - 0.035
+   * - One held sample, model
+     - 0.050
+     - 0.045
+     - 0.054
+   * - Total, model
+     - 0.171
+     - 0.162
+     - 0.203
+   * - noise_pa, .noise estimate (extracted)
+     - 0.179
+     - 0.150
+     - 0.239
+
+The sampled voltage term dominates at every corner, with 65% of the model's
+noise power at tt, 64% at ss_cold and 73% at ff_hot. ota_fc's voltage noise
+reaches vint as e_M (1 + C_in/C_F), and with C_S = 300 fF at the input that
+factor is above 2. V_i and V_f sample it through the chain's bandwidth, so the
+integration window does not average it. The window term of equation 11 is
+about a tenth of the total. The model is 15% below the estimate at ff_hot,
+and the cause has not been found. One candidate is the bias generator's noise,
+which reaches the core and the post-amplifier together, while the model adds
+its terms as independent.
+
+.. image:: model_noise_rate.png
+
+The plot, from the same record, compares the channel at n = 10 with a
+resistive-feedback TIA of R_F = 25 Mohm, the same amplifier noise and the same
+sensor, integrated from 1 Hz to half the sample rate. The TIA's 4kT/R_F alone
+is 25.7 fA/rtHz at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pA rms, model, tt
+     - 1 kS/s
+     - 2 kS/s
+     - 5 kS/s
+     - 10 kS/s
+     - 20 kS/s
+   * - Channel, n = 10
+     - 0.019
+     - 0.037
+     - 0.088
+     - 0.171
+     - 0.332
+   * - 25 Mohm TIA
+     - 0.618
+     - 0.850
+     - 1.315
+     - 1.843
+     - 2.594
+
+At 10 kS/s the TIA gives 1.84 pA, above the specification's 1.0 pA, while the
+channel gives 0.17 pA. The channel's noise grows in proportion to the sample
+rate, because its voltage noise is referred to the input by C_F/dt, and the
+TIA's grows with the square root of the band.
 
 Linearity
 ~~~~~~~~~
 
-LINEARITY_SECTION
+.. image:: model_linearity.png
+
+The plot shows the deviation from the least-squares line as a share of 500 pA
+at n = 1, for the model swept over 101 currents and for the five frames of the
+linearity bench in the sign-off run. The 101-point sweep is too long for CI,
+so it is a model record (``make model-records`` of 2026-12-23). The model
+reads 0.014%, 0.010% and 0.057% at tt, ss_cold and ff_hot, and the
+transistors 0.011%, 0.003% and 0.037%. The model's only nonlinear term is the
+held-sample error, measured with the sample-and-hold driven from a 1 kohm
+source rather than from the post-amplifier, and it reads higher than the
+transistors for that reason.
+
+Layout
+------
+
+.. image:: integrator_core_layout.png
+
+The integrator core (ota_fc, C_F, the T-switch and the 3 pF load on vint) is
+drawn from the kit's generated devices by layout/integrator_core.py, and is
+153.6 by 199.2 um. The input pair is a common-centroid array of eight units
+(ABBA over BAAB) with dummies, and C_F sits under the single in track between
+the pair and the T-switch. doc/integrator_core_layout.rst describes the
+floorplan, its departures from the plan and the ports. The plot is written by
+``make layout-plot``.
+
+Verification
+------------
+
+Every row above is judged by ``signoff run`` in CI, which builds the gm/ID
+tables, the routed sequencer and the core's layout from source first. The
+planted faults below are patches that signoff applies to a copy of the
+project, and each must fail its check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - startup_kick_gate
+     - The bias generator's start-up kick device has its gate on vss
+     - bias_startup, 60 us at every corner
+   * - buffer_tail_ratio
+     - The S/H buffer's tail source is drawn at two reference units. The
+       model's held-sample noise, which it takes from the buffer's .noise,
+       rises from 0.0495 to 0.0563 pA at tt
+     - buffer_pm, 53.5 deg at ff_hot
+   * - cf_top_plate_via
+     - C_F's top-plate via is left out of the core's layout
+     - LVS of the core
+   * - valid_through_cycle_2
+     - valid stays high in cycle 2, when S/H i already tracks the next frame
+     - sequencer_bench
+
+The sequencer's self-checking bench, reset test and flow are described in
+doc/sequencer.rst. Each block's shortest bench was also run at the crossings
+of the specification's ranges and at the ends of the vcmd range, outside CI
+(doc/crossings.rst), and every row held there.
 
 
 Using the channel

@@ -432,3 +432,13 @@ Amplifier noise through vref
    about 470 nV/rtHz of its filter resistor's noise below 600 Hz. The
    post-amplifier's noise is now taken with its reference from a quiet source,
    and vref's noise is a term of its own, fitted with its filter's pole.
+
+Channel benches at the default gmin
+   The model's frame runs at a gmin of 1e-15 and starts the gain bit at n = 1,
+   and the channel benches (frames, linearity, frames_n10, recovery, power) do
+   neither. Scratch runs of frames at tt on 2026-12-23 (extracted core) gave
+   2.1711% at the default gmin, 2.1857% with a gmin of 1e-15 in the channel
+   fixture, and 2.1133% with the gain bit also started at n = 1. The lower
+   gmin doubled the run's CPU time (10 min 18 s against about 5 min), so the
+   channel benches stay at the default gmin, and their figures carry these few
+   hundredths of a percent.
