@@ -7,20 +7,13 @@ import numpy as np
 import pytest
 
 from deltacharge import model, model_bench, model_records
+from test_model import ideal_channel
 
 CASES = Path(__file__).parent / "cases" / "model"
 
 
 def channel(**changes):
-    values = dict(
-        c_f=200e-15, c_core=0.0, gain_open=1e12, unity=10e6, leak_low=0.0, leak_high=0.0, offset=0.0,
-        vref=0.5, post_gain=1.0, post_gain_10=10.0, post_bandwidth_10=100e3, post_noise_gain_10=11.0,
-        hold_levels=(0.2, 0.8), hold_errors=(0.0, 0.0),
-        core_noise=model.Noise(1e-16, 0.0), post_noise=model.Noise(1e-16, 0.0),
-        vref_noise=model.Noise(0.0, 0.0), buffer_noise=model.Noise(1e-16, 0.0), buffer_bandwidth=1e6,
-        temperature=27.0, sensor=model.Sensor(r_m=1e30, c_m=0.0, r_s=0.0, c_s=0.0))
-    values.update(changes)
-    return model.Channel(**values)
+    return ideal_channel(**changes)
 
 
 def test_deviation_of_a_line_is_zero():
