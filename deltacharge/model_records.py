@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from deltacharge import cds, frames, model, model_bench  # noqa: E402
+from deltacharge import cds, model, model_bench  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FULL_SCALE = 500e-12

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from deltacharge import cds, model, model_bench
+from deltacharge import model, model_bench
 
 CASES = Path(__file__).parent / "cases" / "model"
 # The corner header that signoff wrote for a run at ss_cold

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from deltacharge import model, model_bench, model_records
+from deltacharge import model_bench, model_records
 from test_model import ideal_channel
 
 CASES = Path(__file__).parent / "cases" / "model"
