@@ -141,14 +141,16 @@ flip-flops and dt is exactly 16 clock periods.
 The flag done is set when V_f is held at the end of cycle 18 and cleared by
 rst_n, so valid never rises over samples from two different frames or from
 none. While rst_n is low the sequencer holds cycle 0, with both stages in reset
-and valid low. The release of rst_n is synchronised and takes effect on the
-second clock edge after it.
+and valid low. The release of rst_n is synchronised, and the count starts on
+the second rising clock edge after it.
 
 Results
 -------
 
 Every figure below comes from the sign-off run ``signoff run
-signoff/headstage.toml`` of 2026-12-23, unless its row names another run. In
+signoff/headstage.toml`` of 2026-12-23, unless the text names another run. The
+model row comes from ``signoff sim signoff/headstage.toml model`` runs of the
+same day, on the same netlists. In
 every bench that holds the integrator core the core is simulated as its
 extraction, and the bias generator, post-amplifier, sample-and-holds and the
 wiring between blocks as schematics with estimated wire loads. The sequencer is
@@ -209,9 +211,9 @@ capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low).
      - extracted
    * - Model against transistors, CDS output for 100 pA at n = 1
      - at most 2%
-     - MODEL_TT
-     - MODEL_SS
-     - MODEL_FF
+     - 0.086%
+     - 0.050%
+     - 0.064%
      - model and extracted
    * - Three frames (0, 100 pA, -300 pA) at n = 1, nominal C_F
      - at most 3%
@@ -356,8 +358,11 @@ The seeded transient check of this estimate (design review, case S5) drove
 eight runs of seven frames with a trrandom source sized from the integrator
 amplifier's white noise, at tt and ff_hot (``make noise-transient`` of
 2026-12-23, extracted core). The rms of the recovered currents was 1.17 and
-1.09 times the estimate from the .ac transfer and the CDS weight, inside the
-20% that the check allows.
+1.09 times the prediction from that source's spectrum through the .ac transfer
+to vpost and the CDS weight, inside the 20% that the check allows. This
+supports the transfer and the CDS weighting that the estimate uses. It cannot
+show that the reset phase cancels, because for this source the reset phase
+would add only 7%, which 48 frames cannot resolve.
 
 Channel model
 ~~~~~~~~~~~~~
@@ -368,8 +373,32 @@ the input capacitance of the extracted core, ota_fc's open-loop gain, bandwidth
 and noise, the leakage at vint 0.2 V either side of vcmd, the clamp offset, the
 post-amplifier's gain, pole and noise, and the held-sample error and noise. The
 model bench compares it with one transistor frame of the whole channel at
-100 pA and n = 1 (row model_agreement above). In the sign-off run the two CDS
-outputs are MODEL_OUTPUTS.
+100 pA and n = 1 (row model_agreement above). In the runs ``signoff sim
+signoff/headstage.toml model`` of 2026-12-23 at the three corners, the two CDS
+outputs were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - V_f - V_i at 100 pA, n = 1
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model
+     - 38.916 mV
+     - 34.319 mV
+     - 44.898 mV
+   * - Transistors (extracted)
+     - 38.883 mV
+     - 34.302 mV
+     - 44.870 mV
+   * - Difference, error_pct
+     - 0.086%
+     - 0.050%
+     - 0.064%
+
+The difference that remains is mostly the held-sample error, which the model
+takes from a sample-and-hold driven from 1 kohm.
 
 The model's noise at n = 10 and 10 kS/s, from ``make model-records`` of
 2026-12-23 (model, with parameters from the extracted core and the other
@@ -521,24 +550,26 @@ of the specification's ranges and at the ends of the vcmd range, outside CI
 Using the channel
 -----------------
 
-Drive clk with a 200 kHz clock and hold rst_n low for at least one clock
-period after the supply is up. The bias generator settles within 9 us of a
-10 us supply ramp at every corner, so the first frame after that release is
-good. Read vi and vf while valid is high, and recover the current as
+Drive clk with a 200 kHz clock and hold rst_n low until the supply is up.
+After a 10 us supply ramp from zero, every bias current is within 5% of its
+final value 9 us after the ramp starts at every corner, so the first frame
+after the release is good. Read vi and vf while valid is high, and recover the current as
 (C_F/n)(V_f - V_i)/dt with C_F = 200 fF and dt = 80 us.
 
 Subtract a frame taken with no cell current from every later frame, at the same
 gain. The two S/H buffers are different amplifiers, so the difference of their
 offsets stays in V_f - V_i as a fixed current of up to 8.1 pA at n = 1 and
-0.8 pA at n = 10 (mean plus 3 sigma of mismatch). The zero frame also removes
-the leakage that the integration node collects at rest.
+0.8 pA at n = 10 (mean plus 3 sigma of mismatch). The leakage into the
+integration node changes with vint, so the zero frame does not remove it. It
+is at most 1.05 pA with vint 0.2 V from vcmd (ff_hot).
 
 Set gain10 before the frame in which you want the new gain. It is registered in
 cycle 0 and only changes while the post-amplifier is in reset, so the frame that
-starts after it is measured entirely at the new gain. The first frame after a
-change and the first frame after an overload (a seal that breaks and rails the
-integrator) are already within 3% of an undisturbed frame, because every frame
-starts from a full reset of both stages.
+starts after it is measured entirely at the new gain. Every frame starts from
+a full reset of both stages, so a frame keeps no memory of the one before. In
+the recovery bench a 100 pA frame at n = 1 that follows a frame at n = 10 and a
+5 nA overload (a seal that breaks and rails the integrator) differs from an
+undisturbed 100 pA frame by at most 0.012%.
 
 C_F is untrimmed. The kit's MIM tolerance puts it between 175 fF (ff_hot) and
 227 fF (ss_cold), so the gain of an untrimmed channel is known to about 14%.

@@ -86,7 +86,7 @@ For the resistive-feedback TIA the model gives::
    S_I = (e_M^2 + e_R^2)/R_F^2 + e_M^2 Y_M (Y_M + 2/R_F),   e_R^2 = 4kT R_F
 
 with Y_M from equation 1 of Kim et al. Because Y_M is complex, the amplifier's
-part is evaluated as e_M^2 |1 + Y_M R_F|^2 / R_F^2, which is their equation 3
+part is evaluated as ``e_M^2 |1 + Y_M R_F|^2 / R_F^2``, which is their equation 3
 over R_F^2 and equals equation 5 when Y_M is real. The rms figure integrates S_I
 from 1 Hz to half the sample rate.
 

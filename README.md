@@ -52,7 +52,7 @@ the sequencer as the kit's transistor netlists of its routed cells.
 | Clamp offset, mean plus or minus 3 sigma of 30 samples | within 8 mV | 3.95 mV | tt | extracted |
 | Integrator phase margin in reset | at least 55 deg | 60.7 deg | ff_hot | extracted |
 | Power, frame average | at most 400 uW | 247 uW | tt | extracted |
-| Model against transistors, 100 pA at n = 1 | at most 2% | MODEL_WORST | MODEL_WHERE | model and extracted |
+| Model against transistors, 100 pA at n = 1 | at most 2% | 0.086% | tt | model and extracted |
 | Three frames at n = 1, nominal C_F | at most 3% | 2.17% | tt | extracted |
 | Three frames at n = 1, untrimmed C_F | at most 20% | 13.7% | ss_cold | extracted |
 | Three frames at n = 10, untrimmed C_F (project row) | at most 20% | 14.0% | ss_cold | extracted |
