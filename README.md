@@ -69,8 +69,8 @@ The core's own sign-off, `signoff run signoff/integrator_core.toml`, passes
 DRC in Magic and in the kit's KLayout deck, LVS in netgen, its planted layout
 fault, and core_pm (62.5, 66.7 and 57.6 deg at tt, ss_cold and ff_hot on the
 extraction). Four planted faults (two in circuits, one in the layout, one in
-the logic) each fail their check. Open items, each with its reason, are listed
-in `signoff/pending`.
+the logic) each fail their check. `signoff/pending` lists any open item with
+its reason, and is empty when every row is met.
 
 ![Three frames at typical](doc/frames_tt.png)
 
