@@ -380,11 +380,17 @@ Repeated time points in the transient
 
 Routed sequencer in the channel benches
    The routed netlist first held eight port buffers (clkdlybuf4s15_1) that the
-   flow adds on every input and output. With them, the power bench at tt took
-   4 min 10 s of CPU against 2 min 48 s with the synthesised netlist, and
-   swapping them for buf_2 gave 4 min 0 s. The flow now runs with
-   DONT_BUFFER_PORTS = 1, which gave 2 min 44 s, the same power (246.56 uW),
-   and the same slacks and routing figures.
+   flow adds on every input and output. Three runs of the power bench at tt,
+   side by side on 2026-12-23, took 2 min 31 s with the netlist of a plain
+   Yosys synthesis, 3 min 55 s with the routed netlist and its port buffers,
+   and 3 min 23 s with the routed netlist of DONT_BUFFER_PORTS = 1, which the
+   flow now uses. Power read 246.51 to 246.56 uW. The frames bench at tt, in
+   two runs side by side, took 5 min 41 s with the synthesised netlist and
+   7 min 36 s with the routed one, the same ratio of 1.34, and read 2.1712%
+   and 2.1711%. The cause of that ratio is not traced. In single runs under
+   other loads, a clock tree of one root buffer and a netlist without half
+   adders were no faster. The whole of CI on a clean clone took 28 min 33 s
+   with the routed netlist.
 
 Channel model
 -------------

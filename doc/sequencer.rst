@@ -134,7 +134,7 @@ the clock tree's root buffer (clkbuf_0_clk, a clkbuf_8) is the only load on
 clk, and the converter's ``--single-load clk`` stops the build if a later run
 puts anything else there. The flow leaves the other ports unbuffered
 (DONT_BUFFER_PORTS = 1), because its port buffers made every whole-channel
-bench about 1.5 times slower (design notes, "Routed sequencer in the channel
+bench about a sixth slower (design notes, "Routed sequencer in the channel
 benches"), and the platform keeps the lpflow cells out. 6_final.v leaves out the tap and fill cells, and the converter
 would keep any tap, fill, decap or diode cell that it held. The routed gates
 are simulated without their wiring capacitance.

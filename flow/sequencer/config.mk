@@ -25,6 +25,6 @@ export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.35
 
 # Leave the ports unbuffered
-# The flow's port buffers made every whole-channel bench about 1.5 times slower in ngspice,
+# The flow's port buffers made every whole-channel bench about a sixth slower in ngspice,
 # and each output drives only a short wire to a block's input inverter or to the valid pin.
 export DONT_BUFFER_PORTS = 1
