@@ -65,9 +65,15 @@ layout-plot: layout
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Start every long channel bench at once
+# signoff starts benches in the order of their rows, one for each core. recovery's row is the
+# project's own and comes last, so it started 14 minutes in and set the run time. Sixteen runs
+# share the cores instead, and each simulation takes about 600 MB.
+SIGNOFF_JOBS ?= 16
+
 signoff: all
 	signoff run signoff/integrator_core.toml
-	signoff run signoff/headstage.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/headstage.toml
 
 check: test signoff
 

@@ -448,3 +448,13 @@ Channel benches at the default gmin
    gmin doubled the run's CPU time (10 min 18 s against about 5 min), so the
    channel benches stay at the default gmin, and their figures carry these few
    hundredths of a percent.
+
+Length of the channel's sign-off
+   The clean-clone CI runs of 2026-12-23 took 28 min 33 s and 31 min 21 s. In
+   the second, the channel's sign-off took 28 min 38 s of it. signoff starts
+   benches in the order of their rows, and the rows of the project's own come
+   last. frames_n10 started 5 to 11 minutes in and recovery 14 minutes in, and
+   recovery's three corners ran alone for the last 8 minutes. The CPU time of
+   the whole run (169 min over 8 cores) allows about 21 minutes. make signoff
+   now runs the channel's sign-off with 16 jobs, so every long bench starts at
+   once and the runs share the cores.
