@@ -258,20 +258,24 @@ def closed_loop(frequency, gain, reference=MID_BAND):
     return middle * float(np.sqrt(1 + (reference / corner) ** 2)), float(corner)
 
 
-def ramp_gain(data, vdd):
-    """Post-amplifier gain from its ramp, read just before each S/H's hold edge."""
-    time, vint, vpost = data[:, 0], data[:, 1], data[:, 2]
-    hold_i = frames.crossings(time, data[:, 3], vdd / 2, rising=False)
-    hold_f = frames.crossings(time, data[:, 4], vdd / 2, rising=False)
-    if len(hold_i) != 1 or len(hold_f) != 1:
-        raise SimulationError(f"{len(hold_i)} V_i and {len(hold_f)} V_f holds, expected one each")
-    first, last = hold_i[0] - BEFORE_HOLD, hold_f[0] - BEFORE_HOLD
+def steps_between(time, vint, vpost, first, last):
+    """vint's step from first to last and the post-amplifier's inverting gain on it."""
     if last <= first:
         raise SimulationError("V_f held before V_i: hold edges swapped")
     step = np.interp(last, time, vint) - np.interp(first, time, vint)
     if step == 0:
         raise SimulationError("vint did not move between the holds")
-    return float(-(np.interp(last, time, vpost) - np.interp(first, time, vpost)) / step)
+    return float(step), float(-(np.interp(last, time, vpost) - np.interp(first, time, vpost)) / step)
+
+
+def ramp_gain(data, vdd):
+    """Post-amplifier gain from its ramp, read just before each S/H's hold edge."""
+    time = data[:, 0]
+    hold_i = frames.crossings(time, data[:, 3], vdd / 2, rising=False)
+    hold_f = frames.crossings(time, data[:, 4], vdd / 2, rising=False)
+    if len(hold_i) != 1 or len(hold_f) != 1:
+        raise SimulationError(f"{len(hold_i)} V_i and {len(hold_f)} V_f holds, expected one each")
+    return steps_between(time, data[:, 1], data[:, 2], hold_i[0] - BEFORE_HOLD, hold_f[0] - BEFORE_HOLD)[1]
 
 
 def frame_record(data, vdd):
@@ -285,12 +289,7 @@ def frame_record(data, vdd):
 
 def frame_steps(nodes, record):
     """vint's step and the post-amplifier's gain between the holds of a transistor frame."""
-    time, vint, vpost = nodes[:, 0], nodes[:, 1], nodes[:, 2]
-    first, last = record.t_i - BEFORE_HOLD, record.t_f - BEFORE_HOLD
-    step = np.interp(last, time, vint) - np.interp(first, time, vint)
-    if step == 0:
-        raise SimulationError("vint did not move between the holds")
-    return float(step), float(-(np.interp(last, time, vpost) - np.interp(first, time, vpost)) / step)
+    return steps_between(nodes[:, 0], nodes[:, 1], nodes[:, 2], record.t_i - BEFORE_HOLD, record.t_f - BEFORE_HOLD)
 
 
 def error_pct(predicted, measured):

@@ -378,6 +378,22 @@ def test_ramp_with_swapped_holds_refused():
         model_bench.ramp_gain(ramp_waves(1.0, swap=True), 1.8)
 
 
+def test_frame_steps_between_the_holds():
+    waves = ramp_waves(10.0)
+    record = model_bench.cds.Frame(t_i=15e-6, v_i=0.0, t_f=95e-6, v_f=0.0)
+    step, gain = model_bench.frame_steps(waves[:, :3], record)
+    assert step == pytest.approx(-500.0 * 80e-6, rel=1e-6)
+    assert gain == pytest.approx(10.0, rel=1e-6)
+
+
+def test_frame_with_a_flat_vint_refused():
+    waves = ramp_waves(1.0)
+    waves[:, 1] = 0.7
+    record = model_bench.cds.Frame(t_i=15e-6, v_i=0.0, t_f=95e-6, v_f=0.0)
+    with pytest.raises(model_bench.SimulationError, match="did not move"):
+        model_bench.frame_steps(waves[:, :3], record)
+
+
 @pytest.mark.parametrize("predicted, measured, expected", [(39.0, 40.0, 2.5), (40.0, 39.0, 2.5641), (-39.0, -40.0, 2.5)])
 def test_error_in_both_orders(predicted, measured, expected):
     assert model_bench.error_pct(predicted, measured) == pytest.approx(expected, rel=1e-4)
