@@ -16,7 +16,7 @@ vprobe vint ota_out dc 0 ac 0
 iprobe 0 vint dc 0 ac 0
 
 * bias as in the channel, unused outputs on their amplifiers' reference diodes
-xbias vdd 0 ib ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ib ibpa ibsi ibsf vref vdd bias_gen
 xloadpa ibpa ibpa vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xloadsi ibsi ibsi vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xloadsf ibsf ibsf vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58

@@ -13,7 +13,7 @@
 .param gain_level=0
 
 * core and post-amplifier as at the top level, loop opened at ota_out
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 xcore in vint ota_out vcmd rst ibfc vdd 0 integrator_core
 xpost vint vpost vpost sum vref rstpost gain ibpa vdd 0 postamp
 xdvcmd vcmd 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

@@ -5,7 +5,7 @@
 .include cells/integrator_core.spice
 
 * core in the integration phase, ota_out left on its own wire load
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 xcore in vint ota_out vcmd rst ibfc vdd 0 integrator_core
 
 * Load the unused bias outputs with their amplifiers' reference diodes

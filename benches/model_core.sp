@@ -5,7 +5,7 @@
 .include cells/integrator_core.spice
 
 * core in the integration phase, its output on vint as at the top level
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 xcore in vint vint vcmd rst ibfc vdd 0 integrator_core
 
 * Load the unused bias outputs with their amplifiers' reference diodes

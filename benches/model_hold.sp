@@ -8,7 +8,7 @@
 .option gmin=1e-15
 
 * bias and one sample-and-hold into its 2 pF load
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 xdvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xsh vpost vi vi trk ibsi vdd 0 sample_hold
 cvi vi 0 2p

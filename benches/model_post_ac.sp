@@ -9,7 +9,7 @@
 .option gmin=1e-15
 
 * bias, post-amplifier and both sample-and-holds as at the top level, S/H i holding, S/H f tracking
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 xpost vint vpost vpost sum vrefin rstpost gain ibpa vdd 0 postamp
 xshi vpost vi vi trki ibsi vdd 0 sample_hold
 xshf vpost vf vf trkf ibsf vdd 0 sample_hold

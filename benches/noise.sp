@@ -14,7 +14,7 @@
 .option gmin=1e-15
 
 * channel blocks wired as at the top level
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 xcore in vint vint vcmd rst ibfc vdd 0 integrator_core
 xpost vint vpost vpost sum vref rstpost gain ibpa vdd 0 postamp
 xshi vpost vi vi trki ibsi vdd 0 sample_hold

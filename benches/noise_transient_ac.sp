@@ -15,7 +15,7 @@
 .option gmin=1e-15
 
 * channel blocks wired as in the transient, the clamp input behind the source
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 xcore in vint vint vclamp rst ibfc vdd 0 integrator_core
 xpost vint vpost vpost sum vref rstpost gain ibpa vdd 0 postamp
 xshi vpost vi vi trki ibsi vdd 0 sample_hold

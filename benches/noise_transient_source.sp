@@ -5,7 +5,7 @@
 .include cells/integrator_core.spice
 
 * bias generator into a replica of the amplifier's reference diode, the other outputs on theirs
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 vsensefc replica ibfc 0
 xreplica replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xloadpa ibpa ibpa vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58

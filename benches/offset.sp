@@ -10,7 +10,7 @@
 .include benches/sensor.spice
 
 * core in reset, loop closed as at the top level, post-amplifier as its load
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 xcore in vint vint vcmd rst ibfc vdd 0 integrator_core
 xpost vint vpost vpost sum vref rstpost gain ibpa vdd 0 postamp
 xdvcmd vcmd 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

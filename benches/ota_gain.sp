@@ -6,7 +6,7 @@
 .param vcmd_dc=0.7 swing=0
 
 * amplifier with its bias, output on the core's load
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 xota vcmd inn out ibfc vdd 0 ota_fc
 cload out 0 4p
 

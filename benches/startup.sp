@@ -8,7 +8,7 @@
 
 * Ramp the supply, full value at .op
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xbias vdd 0 ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 
 * Load each output with its amplifier: the integrator core in reset, the others as followers
 * The 0 V sources measure the current that each amplifier's reference diode sends into its sink.

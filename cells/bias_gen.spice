@@ -1,6 +1,6 @@
 * Beta-multiplier bias and reference
 
-.subckt bias_gen vdd vss ibfc ibpa ibsi ibsf vref
+.subckt bias_gen vdd vss ibfc ibpa ibsi ibsf vref rst_n
 
 * Core, unit branch
 xunit core core vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ gm/ID 18 at L 4, ID/W 0.23 uA/um for 5 uA
@@ -40,6 +40,13 @@ xdivbottom vdiv vss vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ about 2 Mohm, 
 xfilter vdiv vref vss sky130_fd_pr__res_high_po w=0.35 l=12000 $ about 12 Mohm
 xhold vref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, corner near 660 Hz at tt, bottom plate on vss
 cwire_vref vref vss 20f $ wire, estimate
+
+* Bypass the filter while rst_n is low
+* Through the filter vref would take about 2 ms to settle after power-up; the divider alone,
+* 0.65 Mohm into 22 pF with the decoupling, settles it in under 200 us.
+xbypass_invn bypass rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xbypass_invp bypass rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
+xbypass vdiv bypass vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VGS above 1.1 V at 0.5 V, tens of kohm against 0.65 Mohm; small, for little charge at release
 
 * Outputs, NMOS sinks
 xpa ibpa core vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ one unit, 5 uA

@@ -2,7 +2,7 @@
 .subckt headstage in vcmd clk rst_n gain10 vi vf valid vdd vss
 
 * bias and reference
-xbias vdd vss ibfc ibpa ibsi ibsf vref bias_gen
+xbias vdd vss ibfc ibpa ibsi ibsf vref rst_n bias_gen
 
 * integrator, loop closed here
 xcore in vint vint vcmd rst_int ibfc vdd vss integrator_core
