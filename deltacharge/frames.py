@@ -165,12 +165,14 @@ def write_record(frames, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=("error", "inl", "recovery"))
+    parser.add_argument("figures", nargs="+", choices=("error", "inl", "recovery"), metavar="figure",
+                        help="error, inl or recovery, one or more")
     parser.add_argument("--expect", type=current_list, required=True,
                         help="input current of each frame in A, comma-separated")
     parser.add_argument("--waves", default="frames.txt", help="wrdata file in $SIGNOFF_DIR")
     parser.add_argument("-n", "--gain", type=int, default=1, choices=(1, 10))
     parser.add_argument("--gains", type=gain_list, help="gain of each frame, comma-separated, in place of -n")
+    parser.add_argument("--full-scale", type=float, default=FULL_SCALE, help="full scale of inl_pct in A")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -187,12 +189,17 @@ def main(argv=None):
         currents = [cds.current(frame, gain) for frame, gain in zip(records, gains)]
         for index, (value, want, gain) in enumerate(zip(currents, args.expect, gains)):
             print(f"frame {index}: {value * 1e12:.3f} pA at n = {gain} for {want * 1e12:.1f} pA", flush=True)
-        if args.figure == "error":
-            print(f"error_pct = {frame_error(currents, args.expect):.4f}")
-        elif args.figure == "inl":
-            print(f"inl_pct = {nonlinearity(currents, args.expect):.4f}")
-        else:
-            print(f"recovery_pct = {recovery(currents, args.expect, gains):.4f}")
+        # Work out every figure before printing any, so that a refusal prints none
+        results = []
+        for figure in dict.fromkeys(args.figures):
+            if figure == "error":
+                results.append(("error_pct", frame_error(currents, args.expect)))
+            elif figure == "inl":
+                results.append(("inl_pct", nonlinearity(currents, args.expect, args.full_scale)))
+            else:
+                results.append(("recovery_pct", recovery(currents, args.expect, gains)))
+        for name, value in results:
+            print(f"{name} = {value:.4f}")
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -195,3 +195,45 @@ def test_recovery_command_line_refuses_short_gain_list(tmp_path, monkeypatch):
 def test_recovery_command_line_fails_without_waveforms(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert frames.main(["recovery", "--expect=0,100e-12,30e-12,5e-9,100e-12", "--gains=1,1,10,1,1"]) == 1
+
+
+def write_waves(folder, data):
+    interleaved = np.column_stack([column for k in range(1, 6) for column in (data[:, 0], data[:, k])])
+    np.savetxt(folder / "frames.txt", interleaved)
+
+
+def test_error_and_inl_at_n10_from_one_run(tmp_path, monkeypatch, capsys):
+    # A 0.5 pA bump on the -25 pA frame is 1% of the 50 pA full scale at n = 10
+    # The start lies off the 0.1 us grid, so that every edge falls between two samples
+    currents = [0, -50e-12, -25.5e-12, 25e-12, 50e-12]
+    write_waves(tmp_path, synthetic(currents, start=10.03e-6, gains=[10] * 5))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    arguments = ["error", "inl", "--expect=0,-50e-12,-25e-12,25e-12,50e-12", "-n", "10", "--full-scale=50e-12"]
+    assert frames.main(arguments) == 0
+    out = capsys.readouterr().out
+    error = float(out.split("error_pct = ")[1].split()[0])
+    inl = float(out.split("inl_pct = ")[1].split()[0])
+    assert error == pytest.approx(2.0, abs=0.05)
+    # residual of the bump against the line through all five, 0.7 of it at the bump
+    assert inl == pytest.approx(0.7, abs=0.02)
+
+
+def test_inl_full_scale_sets_the_share(tmp_path, monkeypatch, capsys):
+    currents = [0, -50e-12, -25.5e-12, 25e-12, 50e-12]
+    write_waves(tmp_path, synthetic(currents, start=10.03e-6, gains=[10] * 5))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert frames.main(["inl", "--expect=0,-50e-12,-25e-12,25e-12,50e-12", "-n", "10"]) == 0
+    out = capsys.readouterr().out
+    # the default full scale of 500 pA reads ten times smaller
+    assert float(out.split("inl_pct = ")[1].split()[0]) == pytest.approx(0.07, abs=0.002)
+
+
+def test_refused_figure_prints_none(tmp_path, monkeypatch, capsys):
+    write_waves(tmp_path, synthetic([0, 100e-12, -300e-12]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    # inl refuses a line through two points, so error_pct must not be printed either
+    assert frames.main(["error", "inl", "--expect=0,100e-12"]) == 1
+    assert "error_pct" not in capsys.readouterr().out
