@@ -7,9 +7,13 @@ xref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=
 xtaila tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ reference unit, 5 uA
 xtailb tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ second unit, 10 uA in all
 
-* Input pair, body to vdd as in ota_miller
-xinn mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ gm/ID 17 at L 1, 5 uA, 0.14 pF on sum
-xinp first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ matched to xinn
+* Input pair
+* Tie the pair's body to its common source. With the body on vdd, the pair's gate-to-body
+* capacitance put about 0.1 pF from vdd onto sum, which the 100 fF feedback unit turned into
+* 0.8 V of vpost per volt of supply ripple at n = 10. The inputs sit at vref, so the pair keeps
+* its headroom without the body effect.
+xinn mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ gm/ID 17 at L 1, 5 uA, 0.14 pF on sum
+xinp first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ matched to xinn
 
 * Load mirror
 xload mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 12 at L 8, 112 um2 against flicker noise

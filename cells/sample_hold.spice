@@ -4,7 +4,10 @@
 
 * Sample onto the hold capacitor
 xsample vin hold trk vdd vss tgate
-xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C_H = 1 pF, bottom plate on vss where its parasitic is shorted
+* The buffer pair's gate-to-body capacitance, about 1 pF, puts vdd onto the hold node, and a
+* ripple moving between the two samples stays in V_f - V_i. C_H is sized to hold that share to
+* about a fifth.
+xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=44.4 l=44.4 $ C_H = 4 pF, bottom plate on vss where its parasitic is shorted
 
 * Buffer in unity gain
 * The output is a port of its own, joined to vout at the top level, so that a bench can break

@@ -12,7 +12,7 @@ from deltacharge import cds, wrdata
 PHASES = ("int", "reset")
 OP_LIMIT = 0.020
 BOLTZMANN = 1.380649e-23
-C_HOLD = 1e-12
+C_HOLD = 4e-12
 
 
 def spectrum_arrays(freq, density):

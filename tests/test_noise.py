@@ -74,10 +74,10 @@ def write_spectrum(path, level):
 
 
 def test_sample_term_is_kt_over_c():
-    # kT/C of 1 pF at 27 C is 64.4 uV rms
-    assert np.sqrt(noise.sample_variance(27.0, 0.0)) == pytest.approx(64.36e-6, rel=1e-3)
+    # kT/C of 4 pF at 27 C is 32.2 uV rms
+    assert np.sqrt(noise.sample_variance(27.0, 0.0)) == pytest.approx(32.18e-6, rel=1e-3)
     # a quieter hold capacitor or a hotter corner changes it as kT/C
-    assert noise.sample_variance(27.0, 0.0, c_hold=0.5e-12) == pytest.approx(2 * noise.sample_variance(27.0, 0.0))
+    assert noise.sample_variance(27.0, 0.0, c_hold=2e-12) == pytest.approx(2 * noise.sample_variance(27.0, 0.0))
     assert noise.sample_variance(127.0, 0.0) / noise.sample_variance(27.0, 0.0) == pytest.approx(400.15 / 300.15)
     # the buffer's power adds to it
     assert noise.sample_variance(27.0, 1e-8) == pytest.approx(4.142e-9 + 1e-8, rel=1e-3)
@@ -139,9 +139,9 @@ def test_post_script_leaves_the_reset_phase_out(tmp_path, monkeypatch, capsys):
     assert figures["noise_sum_pa"] == pytest.approx(np.hypot(first, second), rel=1e-3)
     # 2 uV/rtHz white over 10 MHz through CDS: sqrt(2 * 4e-12 * 1e7) = 8.9 mV, times 20 fF / 80 us
     assert first == pytest.approx(0.25 * 8.944, rel=0.02)
-    # a silent buffer leaves kT/C_H: 64.4 uV in each sample, 0.0161 pA at n = 10
-    assert figures["noise_sample_pa"] == pytest.approx(0.0161, rel=0.01)
-    assert figures["noise_pa"] == pytest.approx(np.sqrt(first**2 + 2 * 0.0161**2), rel=1e-3)
+    # a silent buffer leaves kT/C_H: 32.2 uV in each sample, 0.00805 pA at n = 10
+    assert figures["noise_sample_pa"] == pytest.approx(0.00805, rel=0.01)
+    assert figures["noise_pa"] == pytest.approx(np.sqrt(first**2 + 2 * 0.00805**2), rel=1e-3)
     assert "estimate" in out
 
 
@@ -152,7 +152,7 @@ def test_post_script_adds_the_buffer(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert noise.main(["-n", "10"]) == 0
     figures = figures_of(capsys.readouterr().out)
-    expected = 0.25 * np.sqrt(1e-14 * 1e7 + 4.142e-9) * 1e3
+    expected = 0.25 * np.sqrt(1e-14 * 1e7 + 1.0355e-9) * 1e3
     assert figures["noise_sample_pa"] == pytest.approx(expected, rel=0.01)
 
 

@@ -10,7 +10,7 @@ rbias ib vss 100k
 .ends ota_fc
 
 * Resistors in place of the bias generator, with the core node that the bench steers
-.subckt bias_gen vdd vss ibfc ibpa ibsi ibsf vref
+.subckt bias_gen vdd vss ibfc ibpa ibsi ibsf vref rst_n
 rcore vdd core 1meg
 rcore_low core vss 1meg
 rfc ibfc vss 1meg
