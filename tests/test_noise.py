@@ -80,7 +80,7 @@ def test_sample_term_is_kt_over_c():
     assert noise.sample_variance(27.0, 0.0, c_hold=2e-12) == pytest.approx(2 * noise.sample_variance(27.0, 0.0))
     assert noise.sample_variance(127.0, 0.0) / noise.sample_variance(27.0, 0.0) == pytest.approx(400.15 / 300.15)
     # the buffer's power adds to it
-    assert noise.sample_variance(27.0, 1e-8) == pytest.approx(4.142e-9 + 1e-8, rel=1e-3)
+    assert noise.sample_variance(27.0, 1e-8) == pytest.approx(1.0355e-9 + 1e-8, rel=1e-3)
 
 
 def test_sample_term_refuses_bad_values():
