@@ -1,4 +1,4 @@
-* leakage: integration-node leakage with vint 0.2 V either side of vcmd
+* leakage: integration-node leakage with vint 0.2 V either side of vcmd and in at the clamp offset's 3 sigma
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
@@ -23,7 +23,7 @@ rcmd vcmds vcmd 1k
 vrst rsts 0 0
 rrst rsts rst 1k
 
-* Hold in at vcmd and measure the current the core puts into it
+* Hold in at vcmd, or 4 mV either side of it, and measure the current the core puts into it
 vhold in vcmd dc 0
 
 * Force vint from vcmd, 0.2 V above it to start
@@ -35,18 +35,26 @@ vforce vint vcmd dc 0.2
 .control
 set num_threads=1
 set numdgt=17
-save v(vdd) v(vcmd) v(vint) i(vhold) v(xcore.xreset.series_n) v(xcore.xreset.hold_n) v(xcore.xreset.mid)
+save v(vdd) v(vcmd) v(in) v(vint) i(vhold) v(xcore.xreset.series_n) v(xcore.xreset.hold_n) v(xcore.xreset.mid)
 
-* Solve at both vint levels, gmin 1e-15 and then 1e-16, one row each
+* List the devices with a junction on in from the netlist that is simulated
+shell rm -f junctions.ngs
+shell PYTHONPATH=$ROOT python3 -m deltacharge.junctions cells.spice --cell integrator_core --net in --prefix xcore --out junctions.ngs
+
+* Solve at both vint levels and three in levels, gmin 1e-15 and then 1e-16, one row each
 foreach conductance 1e-15 1e-16
   option gmin=$conductance abstol=1e-16
   foreach offset 0.2 -0.2
     alter vforce dc = $offset
-    op
-    let gmin = $conductance
-    wrdata leakage.txt gmin v(vdd) v(vcmd) v(vint) i(vhold) v(xcore.xreset.series_n) v(xcore.xreset.hold_n) v(xcore.xreset.mid)
-    * Append only after the first row, so that a rerun in the same folder starts a new file.
-    set appendwrite
+    foreach clamp 0 4e-3 -4e-3
+      alter vhold dc = $clamp
+      op
+      source junctions.ngs
+      let gmin = $conductance
+      wrdata leakage.txt gmin v(vdd) v(vcmd) v(in) v(vint) i(vhold) v(xcore.xreset.series_n) v(xcore.xreset.hold_n) v(xcore.xreset.mid) junction_n junction_p
+      * Append only after the first row, so that a rerun in the same folder starts a new file.
+      set appendwrite
+    end
   end
 end
 .endc
