@@ -9,6 +9,7 @@ import gdstk
 GRID = 0.005
 
 LAYERS = {
+    "dnwell": (64, 18),
     "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),

@@ -109,8 +109,9 @@ def build():
 
     # vdd: the T-switch's rails to the OTA's n-well ring, and a pin at the left
     well = ota_fc.WELL
-    floor = switch_ports["vdd"][1] + 0.5 - 2.0 - 0.25
-    top.vwire("met2", VDD_X, -70.0, floor + 0.5, 0.5)
+    floor = switch_ports["vdd_floor"]
+    top.vwire("met2", VDD_X, -70.0, floor[3], 0.5)
+    top.hwire("met2", VDD_X - 0.25, floor[0], (floor[1] + floor[3]) / 2, 0.5)
     top.via("met1", "met2", (VDD_X - 0.25, -70.25, VDD_X + 0.25, -69.75))
     top.hwire("met1", well[2] - 0.25, VDD_X + 0.25, -70.0, 0.5)
     top.via("met1", "met2", (well[0], VDD_PIN_Y - 0.25, well[0] + 0.5, VDD_PIN_Y + 0.25))

@@ -32,9 +32,11 @@ ROW_IN = [
     ("dummy_p", "p225", "series_n", "in", "in"),
     ("inner_p", "p450", "series_p", "in", "mid"),
 ]
-ROW_N = [
+ROW_ISO = [
     ("dummy_n", "nl150", "series_p", "in", "in"),
     ("inner_n", "nl300", "series_n", "in", "mid"),
+]
+ROW_N = [
     ("outer_n", "nl400", "series_n", "mid", "vint"),
     ("hold_gn", "n100", "hold_n", "mid", "vcmd"),
     ("series_tn", "n084", "series_p", "vss", "series_n"),
@@ -77,7 +79,24 @@ TRACK_BOTTOM, TRACK_PITCH, TRACK_WIDTH = 1.3, 0.7, 0.37
 GAP = 0.45
 RING_ROOM = 2.15
 RAIL = -5.6
+
+# Isolated p-well: p-tap ring, n-well hole, deep n-well and the n-well band over its edge
+ISO_TAP_GAP, TAP_WIDTH, HOLE_MARGIN = 0.6, 0.5, 0.15
+DNWELL_INSIDE, NWELL_OUTSIDE = 1.1, 0.45
+NWELL_TO_DNWELL = 4.6
+
+# Room before each group's first device, past the gap after the last group
+LEAD = {
+    "in": RING_ROOM,
+    "iso": 1.1 + 0.18 + NWELL_TO_DNWELL + DNWELL_INSIDE + HOLE_MARGIN + TAP_WIDTH + ISO_TAP_GAP - GAP,
+    "n": ISO_TAP_GAP + TAP_WIDTH + HOLE_MARGIN + DNWELL_INSIDE + NWELL_OUTSIDE + 0.5 - GAP,
+    "p": RING_ROOM,
+}
 IN_Y = TRACK_BOTTOM + len(TRACKS) * TRACK_PITCH + 0.5
+
+
+def grow(rect, margin):
+    return (rect[0] - margin, rect[1] - margin, rect[2] + margin, rect[3] + margin)
 
 
 def track_y(net):
@@ -87,9 +106,9 @@ def track_y(net):
 def draw_row(top, devices, stubs):
     """Every device with its diffusion top on y = 0, gates out to the left, pads up to the tracks."""
     x = 0.0
-    placed = {"in": [], "n": [], "p": []}
-    for kind, row in (("in", ROW_IN), ("n", ROW_N), ("p", ROW_P)):
-        x += RING_ROOM
+    placed = {"in": [], "iso": [], "n": [], "p": []}
+    for kind, row in (("in", ROW_IN), ("iso", ROW_ISO), ("n", ROW_N), ("p", ROW_P)):
+        x += LEAD[kind]
         for name, key, gate, source, drain in row:
             device = devices[key]
             x += -device.bbox[0]
@@ -133,29 +152,56 @@ def build(devices=None):
     placed = draw_row(top, devices, stubs)
     ports = {}
 
-    # Substrate rail under the NMOS, an n-well ring at vdd round each group of PMOS
+    # Substrate rail under the NMOS at vss, an n-well ring at vdd round the logic PMOS
     n_left, n_right = placed["n"][0].bbox[0], placed["n"][-1].bbox[2]
-    logic_start = placed["n"][4].bbox[0]
-    top.tap("p", (n_left, RAIL - 0.5, logic_start, RAIL), metal=False)
-    top.tap("p", (logic_start, RAIL - 0.5, n_right, RAIL))
+    top.tap("p", (n_left, RAIL - 0.5, n_right, RAIL))
     top.merge("nsdm", placed["n"])
-    ports["vss"] = (logic_start, RAIL - 0.5, n_right, RAIL)
-    for group in ("in", "p"):
-        left, right = placed[group][0].bbox[0] - 1.1, placed[group][-1].bbox[2] + 1.1
-        top.ring("n", (left, RAIL - 0.5, right, 1.4), 0.5)
-        top.merge("psdm", placed[group])
-        top.rect("nwell", (left - 0.18, RAIL - 0.68, right + 0.18, 1.58))
-        ports[f"vdd_{group}"] = (left, RAIL - 0.5, right, RAIL)
-    ports["vdd"] = ports["vdd_p"]
-    n_left = logic_start
+    ports["vss"] = (n_left, RAIL - 0.5, n_right, RAIL)
+    left, right = placed["p"][0].bbox[0] - 1.1, placed["p"][-1].bbox[2] + 1.1
+    top.ring("n", (left, RAIL - 0.5, right, 1.4), 0.5)
+    top.merge("psdm", placed["p"])
+    top.rect("nwell", (left - 0.18, RAIL - 0.68, right + 0.18, 1.58))
+    ports["vdd"] = (left, RAIL - 0.5, right, RAIL)
 
-    # Inner PMOS well to the logic PMOS rail, under the rails on met2
+    # Inner PMOS in an n-well of its own, ring tied to mid
+    left, right = placed["in"][0].bbox[0] - 1.1, placed["in"][-1].bbox[2] + 1.1
+    top.ring("n", (left, RAIL - 0.5, right, 1.4), 0.5)
+    top.merge("psdm", placed["in"])
+    top.rect("nwell", (left - 0.18, RAIL - 0.68, right + 0.18, 1.58))
+    top.via("met1", "met2", box(left + 0.25, 1.15, 0.26, 0.32))
+    stubs.append(("mid", left + 0.25, 0.99))
+
+    # Inner NMOS in an isolated p-well: p-tap ring on mid, deep n-well with its n-well band at vdd
+    group = placed["iso"]
+    inner = (group[0].bbox[0] - ISO_TAP_GAP, min(p.bbox[1] for p in group) - ISO_TAP_GAP,
+             group[-1].bbox[2] + ISO_TAP_GAP, max(p.bbox[3] for p in group) + ISO_TAP_GAP)
+    taps = grow(inner, TAP_WIDTH)
+    top.ring("p", taps, TAP_WIDTH)
+    top.merge("nsdm", group)
+    top.via("met1", "met2", box(taps[0] + 0.25, taps[3] - 0.25, 0.26, 0.32))
+    stubs.append(("mid", taps[0] + 0.25, taps[3] - 0.41))
+    hole = grow(taps, HOLE_MARGIN)
+    deep = grow(hole, DNWELL_INSIDE)
+    band = grow(deep, NWELL_OUTSIDE)
+    top.rect("dnwell", deep)
+    top.rect("nwell", (band[0], band[1], band[2], hole[1]))
+    top.rect("nwell", (band[0], hole[3], band[2], band[3]))
+    top.rect("nwell", (band[0], hole[1], hole[0], hole[3]))
+    top.rect("nwell", (hole[2], hole[1], band[2], hole[3]))
+    middle = (DNWELL_INSIDE + NWELL_OUTSIDE - TAP_WIDTH) / 2
+    ring = grow(hole, middle + TAP_WIDTH)
+    top.ring("n", ring, TAP_WIDTH)
+
+    # Deep n-well's ring to the logic PMOS rail, under the rails on met2
     floor = RAIL - 2.0
-    for rail in (ports["vdd_in"], ports["vdd_p"]):
-        x = rail[0] + 0.5
-        top.rect("met1", (x - 0.25, floor - 0.25, x + 0.25, RAIL - 0.5))
-        top.via("met1", "met2", box(x, floor, 0.5, 0.5))
-    top.hwire("met2", ports["vdd_in"][0] + 0.25, ports["vdd_p"][0] + 0.75, floor, 0.5)
+    x = ring[0] + 0.25
+    top.rect("met1", (x - 0.25, floor - 0.25, x + 0.25, ring[1] + 0.5))
+    top.via("met1", "met2", box(x, floor, 0.5, 0.5))
+    x = ports["vdd"][0] + 0.5
+    top.rect("met1", (x - 0.25, floor - 0.25, x + 0.25, RAIL - 0.5))
+    top.via("met1", "met2", box(x, floor, 0.5, 0.5))
+    ports["vdd_floor"] = (ring[0], floor - 0.25, ports["vdd"][0] + 0.75, floor + 0.25)
+    top.rect("met2", ports["vdd_floor"])
 
     # Stubs up to the tracks; in goes on past them
     spans = {}
