@@ -185,11 +185,11 @@ capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low).
      - 0.003%
      - 0.037%
      - extracted
-   * - Integration-node leakage, vint 0.2 V from vcmd
+   * - Integration-node leakage, vint 0.2 V from vcmd, in within 4 mV of vcmd
      - at most 10 pA (stretch 2)
      -
      -
-     - 1.05 pA
+     - 1.24 pA (0.57 pA with the drawn junction areas)
      - extracted
    * - Clamp offset, mean plus or minus 3 sigma of 30 mismatch samples
      - within 8 mV
@@ -560,8 +560,11 @@ Subtract a frame taken with no cell current from every later frame, at the same
 gain. The two S/H buffers are different amplifiers, so the difference of their
 offsets stays in V_f - V_i as a fixed current of up to 8.1 pA at n = 1 and
 0.8 pA at n = 10 (mean plus 3 sigma of mismatch). The leakage into the
-integration node changes with vint, so the zero frame does not remove it. It
-is at most 1.05 pA with vint 0.2 V from vcmd (ff_hot).
+integration node is set by the clamp offset, not by vint, so the zero frame
+removes it. With in 4 mV from vcmd (the clamp offset's 3 sigma) it is at most
+0.57 pA at ff_hot with the drawn junction areas (leakage bench on the
+schematic). The extracted core reads 1.24 pA, because Magic counts the in
+net's junction area again on each charge-injection dummy.
 
 Set gain10 before the frame in which you want the new gain. It is registered in
 cycle 0 and only changes while the post-amplifier is in reset, so the frame that

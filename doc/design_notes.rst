@@ -193,6 +193,52 @@ Inner-gate wells at vcmd
    wells, and its PMOS is 1.5 times wider to balance the junction leakages,
    which leaves +0.03 pA at ff_hot.
 
+Deep n-well diode
+   The kit's pw2dn subcircuit takes the p-well as its first port (anode) and
+   the deep n-well as its second (cathode), with area and perimeter in um and
+   defaults of 1. A scratch deck at tt, 27 C and 0.7 V (combined models, gmin
+   1e-18) gives these currents.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Size
+        - p-well 0.7 V above the deep n-well
+        - deep n-well 0.7 V above the p-well
+      * - default, area 1 um2 and perimeter 1 um
+        - 1.07 uA
+        - 0.015 fA
+      * - drawn isolated p-well, 30.1 um2 and 22.1 um
+        - 34 uA
+        - 0.39 fA
+
+   Only a forward-biased diode reaches microamps, so the 2.4 uA met with the
+   wells on vcmd came from a diode forward-biased by about 0.7 V. The p-well
+   sat at vcmd and the cathode near vss, either because the deep n-well node
+   was not tied to vdd or because the ports were taken the other way round.
+   The deck of that attempt was not kept, so the cause is inferred from the size of the current. Give the
+   diode the drawn area and perimeter and put its second port on the deep
+   n-well's supply.
+
+   The redrawn T-switch's isolated p-well (mid) faces a deep n-well on vdd.
+   mid is held at vcmd while the switch is open and sits near vcmd in reset,
+   so the junction is reversed by vdd - vcmd, from 0.87 V (ss_cold, vcmd
+   0.75 V) to 1.33 V (ff_hot, vcmd 0.65 V), at every corner. It then carries
+   0.67 pA at ff, 85 C and under 1 aA at ss, -20 C, from vdd into mid, which
+   the hold gate passes to vcmd. Note that it is forward-biased while vdd is
+   below vcmd, for example when vcmd is applied before the supply. Magic does
+   not extract this diode, and the benches do not carry it.
+
+Leakage at the clamp offset
+   With the inner gate in wells on mid, every junction on in sees in - mid,
+   and the two polarities add. With in 4 mV from vcmd the leakage bench at
+   ff_hot reads 0.570 pA on the schematic (0.306 pA n+ and 0.264 pA p+) and
+   0.876 pA with either polarity doubled, against an aim of 0.5 and 1 pA. The
+   extraction reads 1.244 and 1.929 pA because of the dummies' counted-again
+   junction area. The dummies carry about half of the drawn junction area on
+   in and stay there, because CDS removes their pedestal. At tt the bench
+   reads 0.0015 pA.
+
 Bias generator
 --------------
 
@@ -277,9 +323,17 @@ Pair dummies on the gate nets
    (`signoff sim signoff/headstage.toml leakage --corner ff_hot`),
    because the dummies' p+ diffusions on in face their well at tail. The end
    units now reach their legs on met2 and met3 over the dummies, whose strips
-   join the tail strap. The leakage fell to 1.05 pA at ff_hot. It is still
-   above the schematic's 0.03 pA, because the inner gate's drawn junctions
-   are larger than the schematic's and no longer balance.
+   join the tail strap. The leakage fell to 1.05 pA at ff_hot. The rest above
+   the schematic's 0.03 pA is an extraction artefact, not a larger drawn
+   junction. Magic gives each charge-injection dummy, whose source and drain
+   are both on in, the whole in net's diffusion on one terminal on top of its
+   own. The extracted netlist carried 3.05 um2 of n+ and 4.57 um2 of p+ on in,
+   where the GDS holds 1.74 and 2.61 um2, exactly the schematic's. The
+   schematic's areas therefore stand in for the drawn ones. With the inner
+   gate in wells on mid, the leakage bench at ff_hot reads 0.570 pA (spread
+   0.876 pA) on the schematic and 1.244 pA (spread 1.929 pA) on the
+   extraction (``signoff sim signoff/headstage.toml leakage --corner ff_hot``,
+   with and without ``--schematic``).
 
 Feedback capacitance in the extraction
    With the extracted core the three-frame bench read 4.98% at tt

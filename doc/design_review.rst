@@ -54,7 +54,7 @@ Faults found in the plan
      - gmin 1e-15 and abstol 1e-16 in the leakage bench, with a second run at
        1e-16 whose difference is added to the figure. Inner-gate junctions
        balanced, or its wells tied to vcmd.
-     - leakage and leakage_stretch rows at ff_hot. Status: met on the extracted core. 1.05 pA at ff_hot in the sign-off run of 2026-12-23 (0.033 pA on the schematic), under the 2 pA stretch row. The drawn inner-gate junctions no longer balance as the schematic's did (design notes, "Pair dummies on the gate nets").
+     - leakage and leakage_stretch rows at ff_hot. Status: met on the extracted core. 1.05 pA at ff_hot in the sign-off run of 2026-12-23 (0.033 pA on the schematic), under the 2 pA stretch row. The difference is an extraction artefact: Magic gives each charge-injection dummy on in the whole net's junction area on top of its own (3.05 um2 of n+ and 4.57 um2 of p+ extracted, 1.74 and 2.61 um2 drawn), so the schematic's areas stand in for the drawn ones (design notes, "Pair dummies on the gate nets"). With the inner gate in wells on mid, the leakage bench reads 0.570 pA at ff_hot on the schematic and 1.244 pA on the extraction.
    * - R5
      - valid rose in cycle 1 after every rst_n release, and after a mid-frame
        reset it covered V_f of one frame and V_i of the next. A reader trusting
