@@ -239,6 +239,34 @@ Leakage at the clamp offset
    in and stay there, because CDS removes their pedestal. At tt the bench
    reads 0.0015 pA.
 
+Pedestal with the inner gate on mid
+   With the inner gate in wells on mid, the step on vint at the release of
+   reset (vint 4 us after the release minus vint 0.1 us before it, no cell
+   current, the core with bias_gen and ota_out joined to vint, tt) reads as
+   below. The deck was a scratch copy of the leakage bench's run with a reset
+   pulse, run by hand with ngspice.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - vcmd
+        - schematic
+        - extracted
+      * - 0.65 V
+        - -2.25 mV
+        - +12.41 mV
+      * - 0.70 V
+        - -3.25 mV
+        - +9.97 mV
+      * - 0.75 V
+        - -4.35 mV
+        - +7.45 mV
+
+   Both exceed the 0.4 mV recorded with standard wells, and the extraction
+   differs from the schematic in size and sign, so coupling from the drawn
+   gate nets is the first suspect. The pedestal is constant within a frame
+   and is removed by CDS. It has not yet been shown in the frames bench.
+
 Bias generator
 --------------
 
