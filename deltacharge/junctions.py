@@ -62,8 +62,8 @@ def devices_on(subcircuits, cell, net, prefix):
     return found
 
 
-def probe_script(devices):
-    """Return an ngspice script that sets junction_n and junction_p, the current into the net.
+def probe_script(devices, suffix=""):
+    """Return an ngspice script that sets junction_n and junction_p (with suffix), the current into the net.
 
     BSIM4 reports ibd and ibs from bulk into the terminal for an NMOS and the
     other way for a PMOS, so the PMOS sum changes sign.
@@ -75,8 +75,8 @@ def probe_script(devices):
     for path, polarity, terminals, model in devices:
         device = f"@m.{path}.m{model}"
         sums[polarity] += [f"{device}[ib{terminal}]" for terminal in terminals]
-    lines.append("let junction_n = " + (" + ".join(sums["n"]) or "0"))
-    lines.append("let junction_p = " + ("-(" + " + ".join(sums["p"]) + ")" if sums["p"] else "0"))
+    lines.append(f"let junction_n{suffix} = " + (" + ".join(sums["n"]) or "0"))
+    lines.append(f"let junction_p{suffix} = " + ("-(" + " + ".join(sums["p"]) + ")" if sums["p"] else "0"))
     return "\n".join(lines) + "\n"
 
 
@@ -87,11 +87,12 @@ def main(argv=None):
     parser.add_argument("--net", required=True, help="net inside that subcircuit")
     parser.add_argument("--prefix", required=True, help="instance path of the subcircuit in the deck")
     parser.add_argument("--out", type=Path, required=True, help="script to write")
+    parser.add_argument("--suffix", default="", help="ending of the vector names")
     args = parser.parse_args(argv)
     try:
         subcircuits = read_subcircuits(args.netlist.read_text())
         devices = devices_on(subcircuits, args.cell.lower(), args.net.lower(), args.prefix.lower())
-        script = probe_script(devices)
+        script = probe_script(devices, args.suffix)
     except (OSError, ValueError) as error:
         print(f"error: junctions: {error}", file=sys.stderr)
         return 1
