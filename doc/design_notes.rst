@@ -267,6 +267,41 @@ Pedestal with the inner gate on mid
    gate nets is the first suspect. The pedestal is constant within a frame
    and is removed by CDS. It has not yet been shown in the frames bench.
 
+Open gates of the post-amplifier and the sample-and-hold
+   The post-amplifier's reset gate and the two sample gates are the same
+   tgate, with balanced standard wells. The gate_leakage bench holds the
+   protected node at vref (0.5 V) and the far terminal 0.26 V either side,
+   with both gates open (``signoff sim signoff/headstage.toml gate_leakage
+   --corner CORNER --schematic``). A current into the protected node is
+   referred to the input as I C_F / (n C) over the frame, with C = C_2 for the
+   reset gate (1 pF at n = 1, 100 fF at n = 10) and C = C_H = 1 pF for a sample
+   gate.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - current into the node
+        - spread
+        - spread at the input, reset gate
+        - spread at the input, sample gate at n = 1
+      * - tt
+        - 0.014 pA
+        - 0.018 pA
+        - 0.004 pA
+        - 0.004 pA
+      * - ff_hot
+        - 0.663 pA
+        - 2.056 pA
+        - 0.411 pA
+        - 0.411 pA
+
+   At ff_hot the junctions carry -1.39 pA (n+) and +1.32 pA (p+), which
+   nearly cancel, and the open channel adds 0.36 pA either way with the far
+   terminal. The referred spread is beyond the 0.3 pA allowed for these
+   gates, so each should become a T-switch with its midpoint driven to the
+   protected node's potential while open. That change has not been made.
+
 Bias generator
 --------------
 
