@@ -92,7 +92,7 @@ CROSSING_DIR := $(BUILD)/crossings
 CROSSING_JOBS ?= 2
 CROSSINGS := ss_cold_high_supply ss_hot_low_supply ff_hot_low_supply ff_cold_high_supply \
 	ss_cold_low_passives ff_hot_high_passives
-VCMD_ENDS := r6 ff_hot_vcmd_low ff_low_supply_vcmd_low ss_cold_vcmd_high
+VCMD_ENDS := r6 ff_hot_vcmd_low ff_low_supply_vcmd_low ss_cold_vcmd_high ff_low_supply_vcmd_high
 CROSSING_BENCHES := integrator_loop postamp_loop buffer_loop startup offset leakage noise ota_gain
 # ff_hot_low_supply has the smallest C_F and the lowest amplifier gain at the ends of vint
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench)/,$(CROSSINGS))) \
@@ -112,6 +112,11 @@ $(CROSSING_DIR)/%/status: FORCE
 		> $(@D)/sim.log 2>&1; echo $$? > $@
 
 FORCE:
+
+# Supply ripple at 6.25 kHz in one frame against the same frame without it, outside CI
+.PHONY: supply-transient
+supply-transient: all
+	signoff sim -j 1 --out $(BUILD)/supply_transient --corner tt $(CROSSING_CONFIG) supply_ripple
 
 # Transient check of the noise estimate, eight seeds at two corners, outside CI
 NOISE_TRANSIENT_DIR := $(BUILD)/noise_transient

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from deltacharge import cds, wrdata
+from deltacharge import cds, frames, wrdata
 
 RIPPLE = 0.010
 GAIN_FREQUENCY = 2e3
@@ -82,11 +82,42 @@ def read_op(path, limit=OP_LIMIT):
     return vint_dev, vpost_dev
 
 
+def transient_current(clean, rippled, gain):
+    """Input current that the ripple adds to the last frame of two runs, with no zero frame subtracted."""
+    if len(clean) != len(rippled) or not clean:
+        raise ValueError(f"{len(clean)} frames without the ripple against {len(rippled)} with it")
+    currents = [cds.current(frame, gain) for frame in (clean[-1], rippled[-1])]
+    return currents[1] - currents[0], currents[0]
+
+
+def main_transient(folder, gain, vdd):
+    """Print the ripple's share of the last frame from the transient pair."""
+    records = []
+    for name in ("supply_clean.txt", "supply_ripple.txt"):
+        data = wrdata.read(folder / name, columns=len(frames.SIGNALS))
+        records.append(frames.frame_records(data, vdd))
+    added, reading = transient_current(records[0], records[1], gain)
+    print(f"note: the last frame reads {reading * 1e12:.3f} pA without the ripple; the figure is what the ripple adds")
+    print(f"ripple_transient_pa = {added * 1e12:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-n", "--gain", type=int, default=10, choices=(1, 10))
+    parser.add_argument("--transient", action="store_true",
+                        help="read the transient pair of supply_ripple.sp instead of the .ac transfers")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if args.transient:
+        try:
+            main_transient(folder, args.gain, float(os.environ["SIGNOFF_VDD"]))
+        except KeyError:
+            print("error: SIGNOFF_VDD is not set", file=sys.stderr)
+            return 1
+        except (OSError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
     print(f"reading the supply transfers in {folder}", flush=True)
     try:
         vint_dev, vpost_dev = read_op(folder / "supply_op.txt")
