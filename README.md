@@ -36,34 +36,18 @@ schematics.
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at
-every corner with the run that made it, the noise and linearity plots, the
-comparison with a 25 Mohm TIA, and how to use the channel. The table below is
-its summary. The figures come from the sign-off run `signoff run
-signoff/headstage.toml` of 2026-12-23. "Extracted" means that the integrator
-core is simulated as its extraction and the other blocks as schematics, with
-the sequencer as the kit's transistor netlists of its routed cells.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the run behind
+every figure, the noise and linearity plots, the comparison with a 25 Mohm TIA,
+and how to use the channel. The table below and the datasheet's table of
+results are both written from the channel's sign-off report,
+build/signoff/headstage/report.json with its spec/values.csv, by `python3 -m
+deltacharge.results` after `make signoff`. "Extracted" means that the
+integrator core is simulated as its extraction and the other blocks as
+schematics, with the sequencer as the kit's transistor netlists of its routed
+cells.
 
-| Row | Limit | Worst figure | Where | Netlist |
-| --- | --- | --- | --- | --- |
-| Input-referred noise, n = 10, 10 kS/s with CDS (.noise estimate) | at most 1.0 pA (stretch 0.5) | 0.239 pA | ff_hot | extracted |
-| Nonlinearity over plus or minus 500 pA, n = 1 | at most 0.3% | 0.037% | ff_hot | extracted |
-| Integration-node leakage, vint 0.2 V from vcmd | at most 10 pA (stretch 2) | 1.05 pA | ff_hot | extracted |
-| Clamp offset, mean plus or minus 3 sigma of 30 samples | within 8 mV | 3.95 mV | tt | extracted |
-| Integrator phase margin in reset | at least 55 deg | 60.7 deg | ff_hot | extracted |
-| Power, frame average | at most 400 uW | 247 uW | tt | extracted |
-| Model against transistors, 100 pA at n = 1 | at most 2% | 0.086% | tt | model and extracted |
-| Three frames at n = 1, nominal C_F | at most 3% | 2.17% | tt | extracted |
-| Three frames at n = 1, untrimmed C_F | at most 20% | 13.7% | ss_cold | extracted |
-| Three frames at n = 10, untrimmed C_F (project row) | at most 20% | 14.0% | ss_cold | extracted |
-| Recovery after n = 10 and a 5 nA overload (project row) | at most 3% | 0.012% | ff_hot | extracted |
-| Offset between the held samples at n = 1 (project row) | within 10 pA | 8.09 pA | tt | schematic |
-| Post-amplifier phase margin | at least 55 deg | 93.5 deg | ss_cold | schematic |
-| Sample-and-hold buffer phase margin | at least 55 deg | 64.2 deg | ff_hot | schematic |
-| Bias start-up after a 10 us supply ramp | at most 20 us | 8.95 us | ss_cold | extracted |
-| Sequencer bench and reset test | no failure | 0 failures | RTL | |
-| Sequencer setup and hold slack, slow and fast with a 5% derate | at least 0 ns | 1500.5 ns, 0.285 ns | routed | |
-| Sequencer routing violations | none | 0 | routed | |
+<!-- results: begin -->
+<!-- results: end -->
 
 The core's own sign-off, `signoff run signoff/integrator_core.toml`, passes
 DRC in Magic and in the kit's KLayout deck, LVS in netgen, its planted layout

@@ -1,0 +1,9 @@
+# Case
+
+## Results
+
+<!-- results: begin -->
+old table
+<!-- results: end -->
+
+## Using it
