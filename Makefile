@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid sequencer lvs layout layout-plot test signoff check frames noise-plot crossings crossing-runs clean FORCE
+.PHONY: all gmid sequencer lvs layout layout-plot test signoff results check frames noise-plot crossings crossing-runs clean FORCE
 
 all: gmid sequencer lvs layout
 
@@ -74,6 +74,10 @@ SIGNOFF_JOBS ?= 16
 signoff: all
 	signoff run signoff/integrator_core.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/headstage.toml
+
+# Rewrite the tables of results in the README and the datasheet from the last sign-off
+results:
+	$(PYTHON) -m deltacharge.results
 
 check: test signoff
 

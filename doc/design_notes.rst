@@ -365,6 +365,34 @@ Untrimmed error at the corners
    meant to be read with a trimmed C_F, and the row for every corner allows
    the tolerance.
 
+Supply ripple through CDS
+   The first run of the supply bench (tt, core extracted from the earlier
+   drawing) gave 3.23 pA for 10 mV peak on vdd, against the project's row of
+   1 pA, and 5.30 pA with the core's schematic. Runs with one block at a time
+   on a ripple-free supply (scratch copies of the bench, tt, schematic core)
+   put about 0.78 V of vpost per volt of supply on the post-amplifier, 0.20 V
+   on the integrator core and 0.51 V on the held V_i at 6.3 kHz. The two
+   large terms share one cause. A PMOS pair in moderate inversion with its
+   body on vdd keeps a large share of its gate capacitance to the body, so
+   ota_post's pair put about 0.1 pF from vdd onto sum, where the 100 fF
+   feedback unit turns it into vpost, and the buffer pair puts about 1 pF
+   onto the hold node beside C_H. A ripple that moves between the two holds
+   stays in V_f - V_i, so the matched buffers do not cancel it, as was first
+   assumed; only a ripple that is still at the moment of reading cancels.
+   ota_post's pair body now goes to its common source (its inputs sit at
+   vref, so it keeps its headroom), which took the post-amplifier's share to
+   0.04 V/V and the figure to 2.32 pA. C_H went from 1 pF to 4 pF, which
+   holds the hold node's share near 0.2, and the figure to 0.83, 0.95 and
+   0.71 pA at tt, ss_cold and ff_hot on the new extraction. C_H of 6 and 8 pF
+   gave 0.92 and 1.11 pA at ss_cold in scratch copies, because the held term
+   then no longer offsets part of the core's term, which now sets the figure
+   above 100 kHz. The core's share comes from the T-switch's gate drivers,
+   whose high level is vdd and which reach in through the on dummy's gate,
+   and from ota_fc's own supply rejection. The buffers' bodies stay on vdd
+   (input headroom, above). The margin at ss_cold is 5%. postamp_loop
+   (92.5 deg) and buffer_loop (64.2 deg) were rerun at ss_cold and ff_hot
+   with these changes.
+
 Integrator core layout
 ----------------------
 
