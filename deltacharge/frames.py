@@ -81,6 +81,15 @@ def frame_error(measured, expected):
     return max(errors)
 
 
+def zero_frame(measured, expected):
+    """Reading of the first frame, which carries no cell current, before any subtraction."""
+    if len(measured) != len(expected) or not measured:
+        raise ValueError(f"{len(measured)} frames recovered, {len(expected)} expected")
+    if expected[0] != 0:
+        raise ValueError("the first frame must carry zero current")
+    return measured[0]
+
+
 def nonlinearity(measured, expected, full_scale=FULL_SCALE):
     """Largest deviation from the least-squares line, as a percentage of full scale."""
     if len(measured) != len(expected):
@@ -165,8 +174,8 @@ def write_record(frames, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figures", nargs="+", choices=("error", "inl", "recovery"), metavar="figure",
-                        help="error, inl or recovery, one or more")
+    parser.add_argument("figures", nargs="+", choices=("error", "inl", "recovery", "zero"), metavar="figure",
+                        help="error, inl, recovery or zero (the first frame's own reading), one or more")
     parser.add_argument("--expect", type=current_list, required=True,
                         help="input current of each frame in A, comma-separated")
     parser.add_argument("--waves", default="frames.txt", help="wrdata file in $SIGNOFF_DIR")
@@ -194,6 +203,8 @@ def main(argv=None):
         for figure in dict.fromkeys(args.figures):
             if figure == "error":
                 results.append(("error_pct", frame_error(currents, args.expect)))
+            elif figure == "zero":
+                results.append(("zero_frame_pa", zero_frame(currents, args.expect) * 1e12))
             elif figure == "inl":
                 results.append(("inl_pct", nonlinearity(currents, args.expect, args.full_scale)))
             else:

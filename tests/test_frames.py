@@ -237,3 +237,22 @@ def test_refused_figure_prints_none(tmp_path, monkeypatch, capsys):
     # inl refuses a line through two points, so error_pct must not be printed either
     assert frames.main(["error", "inl", "--expect=0,100e-12"]) == 1
     assert "error_pct" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("offset", [0.4e-12, -0.4e-12])
+def test_zero_frame_read_as_it_is(tmp_path, monkeypatch, capsys, offset):
+    # The first frame's own reading keeps its sign and size; error_pct subtracts it
+    write_waves(tmp_path, synthetic([offset, 100e-12 + offset, -300e-12 + offset], start=10.03e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert frames.main(["error", "zero", "--expect=0,100e-12,-300e-12"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("zero_frame_pa = ")[1].split()[0]) == pytest.approx(offset * 1e12, abs=0.02)
+    assert float(out.split("error_pct = ")[1].split()[0]) == pytest.approx(0.0, abs=0.05)
+
+
+def test_zero_frame_needs_a_zero_first_frame():
+    with pytest.raises(ValueError):
+        frames.zero_frame([1e-12, 2e-12], [1e-12, 2e-12])
+    with pytest.raises(ValueError):
+        frames.zero_frame([1e-12], [0, 1e-12])
