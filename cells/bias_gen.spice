@@ -46,7 +46,7 @@ cwire_vref vref vss 20f $ wire, estimate
 * 0.65 Mohm into 22 pF with the decoupling, settles it in under 200 us.
 xbypass_invn bypass rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xbypass_invp bypass rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
-xbypass vdiv bypass vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VGS above 1.1 V at 0.5 V, tens of kohm against 0.65 Mohm; small, for little charge at release
+xbypass vdiv bypass vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size: 9.9 kohm at ss_cold against 0.65 Mohm, 0.2 to 0.45 fC onto 22 pF at release
 
 * Outputs, NMOS sinks
 xpa ibpa core vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ one unit, 5 uA
