@@ -28,11 +28,26 @@ cvf vf 0 2p
 rfixin in vint 10g noisy=0
 rfixpost sum vpost 10g noisy=0
 
-* supply and command voltage
-.param vcmd_dc=0.7
+* supply
 vsup vdd 0 {vdd}
-vcmdsrc vcmds 0 {vcmd_dc}
-rcmd vcmds vcmd 1k
+
+* Command source: 20 nV/rtHz white, 1/f corner at 1 kHz, 1 kohm output
+* The noise is the shot and flicker noise of a fixed 1 uA in a bench diode, read through a
+* current-controlled source, so that it does not follow the corner's temperature as a
+* resistor's would. The 1 F capacitor passes the diode's noise current and blocks its bias.
+.param vcmd_dc=0.7
+.param cmd_white=20n
+.param cmd_corner=1k
+.param cmd_bias=1u
+.param charge=1.602176634e-19
+.model dcmdnoise d (is=1e-15 kf={2*charge*cmd_corner} af=1)
+icmdbias 0 cmdn dc {cmd_bias}
+dcmdnoise cmdn 0 dcmdnoise
+ccmdblock cmdn cmdsense 1
+vcmdsense cmdsense 0 0
+vcmdsrc cmddc 0 {vcmd_dc}
+hcmd vcmds cmddc vcmdsense {cmd_white/sqrt(2*charge*cmd_bias)}
+rcmd vcmds vcmd 1k noisy=0
 
 * frozen controls: n = 10, post-amplifier released, S/H f tracking
 vrst rsts 0 {reset_level*vdd}
@@ -46,8 +61,8 @@ rtrki trkis trki 1k
 vtrkf trkfs 0 {vdd}
 rtrkf trkfs trkf 1k
 
-* sensor with its bath at the command voltage
-xsensor in cell vcmd sensor
+* sensor with its bath on ground, apart from vcmd
+xsensor in cell 0 sensor
 is 0 cell dc 0 ac 1
 
 .control
@@ -58,9 +73,16 @@ op
 let vint_dev = v(vint) - v(vcmd)
 let vpost_dev = v(vpost) - v(vref)
 wrdata noise_op_int.txt vint_dev vpost_dev
-noise v(vpost) is dec 40 1 1g
+
+* transfer from the cell current to vpost, well inside the CDS band
+ac lin 1 2k 2k
+wrdata noise_transfer.txt v(vpost)
+
+* Keep each source's spectrum, for the command source's share
+noise v(vpost) is dec 40 1 1g 1
 setplot noise1
 wrdata noise_int.txt onoise_spectrum
+wrdata noise_int_cmd.txt onoise_dcmdnoise
 
 * held sample, S/H i holding
 noise v(vi) is dec 40 1 1g

@@ -53,6 +53,30 @@ def input_current(power, gain, c_f=cds.C_F, dt=cds.DT):
     return (c_f / gain) * np.sqrt(power) / dt
 
 
+def read_transfer(path):
+    """Read the one-point transfer from the cell current to vpost, as (frequency, complex ohms)."""
+    freq, (transfer,) = wrdata.read_complex(path, 1)
+    if len(freq) != 1:
+        raise ValueError(f"{path}: {len(freq)} frequencies, expected one")
+    if freq[0] <= 0 or not abs(transfer[0]) > 0:
+        raise ValueError(f"{path}: no transfer at {freq[0]:g} Hz")
+    return float(freq[0]), complex(transfer[0])
+
+
+def charge_ratio(freq, transfer):
+    """Return the corner's C_F/n from the integrator's transfer, |Z| = n / (2 pi f C_F)."""
+    if freq <= 0 or not abs(transfer) > 0 or not np.isfinite(abs(transfer)):
+        raise ValueError(f"no usable transfer ({abs(transfer):g} ohm at {freq:g} Hz)")
+    return 1 / (2 * np.pi * freq * abs(transfer))
+
+
+def refer(power, ratio, dt=cds.DT):
+    """Refer an rms CDS output voltage to the input through a measured C_F/n, as ratio v / dt."""
+    if ratio <= 0:
+        raise ValueError(f"C_F/n must be positive, not {ratio:g} F")
+    return ratio * np.sqrt(power) / dt
+
+
 def read_op(path):
     """Read the two operating-point deviations (vint - vcmd, vpost - vref) written by the deck."""
     data = wrdata.read(path, columns=2)
@@ -98,28 +122,54 @@ def combine(integration, sample_i, sample_f):
     return float(np.sqrt(integration**2 + sample_i**2 + sample_f**2))
 
 
+def command_share(total, command):
+    """Refuse a command source's spectrum that exceeds the total it is part of."""
+    freq, total_density = spectrum_arrays(total[:, 0], total[:, 1] ** 2)
+    command_freq, command_density = spectrum_arrays(command[:, 0], command[:, 1] ** 2)
+    if len(freq) != len(command_freq) or np.any(np.abs(freq / command_freq - 1) > 1e-9):
+        raise ValueError("the command source's spectrum is not on the total's frequencies")
+    if np.any(command_density > total_density * (1 + 1e-9)):
+        raise ValueError("the command source's noise exceeds the total noise")
+    return freq, command_density
+
+
 def estimate(folder, gain, temperature_c):
     """Return the input-referred rms noise of each part of the estimate, in A."""
-    result = {}
+    freq, transfer = read_transfer(folder / "noise_transfer.txt")
+    ratio = charge_ratio(freq, transfer)
+    print(f"integration phase: {abs(transfer) / 1e9:.4f} Gohm from the cell current to vpost at {freq:g} Hz, "
+          f"C_F/n = {ratio * 1e15:.3f} fF", flush=True)
+
+    powers = {}
     for phase in PHASES:
         vint_dev, vpost_dev = read_op(folder / f"noise_op_{phase}.txt")
         print(f"{phase} phase: vint - vcmd = {vint_dev * 1e3:.2f} mV, vpost - vref = {vpost_dev * 1e3:.2f} mV", flush=True)
         check_op(phase, vint_dev, vpost_dev)
         spectrum = wrdata.read(folder / f"noise_{phase}.txt", columns=1)
         # onoise_spectrum is in V/rtHz
-        power = cds_power(spectrum[:, 0], spectrum[:, 1] ** 2)
-        result[phase] = input_current(power, gain)
+        powers[phase] = cds_power(spectrum[:, 0], spectrum[:, 1] ** 2)
+
+    # Command source's share of the integration phase
+    total = wrdata.read(folder / "noise_int.txt", columns=1)
+    command = wrdata.read(folder / "noise_int_cmd.txt", columns=1)
+    powers["cmd"] = cds_power(*command_share(total, command))
 
     # One held sample, read through its buffer
     spectrum = wrdata.read(folder / "noise_hold.txt", columns=1)
     buffer_power = band_power(spectrum[:, 0], spectrum[:, 1] ** 2)
-    variance = sample_variance(temperature_c, buffer_power)
+    powers["sample"] = sample_variance(temperature_c, buffer_power)
     print(f"held sample: buffer {np.sqrt(buffer_power) * 1e6:.1f} uV rms, "
-          f"with kT/C_H {np.sqrt(variance) * 1e6:.1f} uV rms", flush=True)
-    result["sample"] = input_current(variance, gain)
+          f"with kT/C_H {np.sqrt(powers['sample']) * 1e6:.1f} uV rms", flush=True)
 
+    result = {name: refer(power, ratio) for name, power in powers.items()}
     result["total"] = combine(result["int"], result["sample"], result["sample"])
     result["sum"] = float(np.hypot(result["int"], result["reset"]))
+    # Twice the command source's density is four times its power
+    doubled = refer(powers["int"] + 3 * powers["cmd"], ratio)
+    result["cmd2x"] = combine(doubled, result["sample"], result["sample"])
+    nominal = [input_current(powers[name], gain) for name in ("int", "sample", "sample")]
+    result["nominal"] = combine(*nominal)
+    result["ratio"] = ratio
     return result
 
 
@@ -140,7 +190,15 @@ def main(argv=None):
     print("note: every figure below is an estimate from .noise with the CDS transfer applied, not a clocked noise analysis")
     print("note: noise_pa is the integration phase and the two held samples; noise_reset_pa is what CDS removes, "
           "and noise_sum_pa adds both phases as Kim et al. do")
+    print(f"note: noise_pa is referred through the transfer measured at the corner; noise_nominal_pa through "
+          f"C_F = {cds.C_F * 1e15:.0f} fF and n = {args.gain}")
+    print("note: noise_cmd_pa is the command source's share of noise_pa, and noise_cmd2x_pa is noise_pa "
+          "with that source's density doubled")
+    print(f"noise_cf_per_n_ff = {result['ratio'] * 1e15:.4f}")
     print(f"noise_int_pa = {result['int'] * 1e12:.4f}")
+    print(f"noise_cmd_pa = {result['cmd'] * 1e12:.4f}")
+    print(f"noise_cmd2x_pa = {result['cmd2x'] * 1e12:.4f}")
+    print(f"noise_nominal_pa = {result['nominal'] * 1e12:.4f}")
     print(f"noise_sample_pa = {result['sample'] * 1e12:.4f}")
     print(f"noise_reset_pa = {result['reset'] * 1e12:.4f}")
     print(f"noise_sum_pa = {result['sum'] * 1e12:.4f}")

@@ -113,12 +113,22 @@ def test_combination_refuses_a_negative_term():
         noise.combine(0.3e-12, -0.04e-12, 0.04e-12)
 
 
-def write_case(folder, levels, hold_level=0.0, op="op_good.txt"):
+def write_transfer(path, ratio=20e-15, freq=2e3, rows=1):
+    # an ideal integrator, -j / (2 pi f C_F/n)
+    magnitude = 1 / (2 * np.pi * freq * ratio)
+    np.savetxt(path, np.tile([freq, 0.0, -magnitude], (rows, 1)))
+
+
+def write_case(folder, levels, hold_level=0.0, op="op_good.txt", command_level=0.0, ratio=20e-15):
     for phase, level in levels.items():
         shutil.copy(CASES / op, folder / f"noise_op_{phase}.txt")
         write_spectrum(folder / f"noise_{phase}.txt", level)
     if hold_level is not None:
         write_spectrum(folder / "noise_hold.txt", hold_level)
+    if command_level is not None:
+        write_spectrum(folder / "noise_int_cmd.txt", command_level)
+    if ratio is not None:
+        write_transfer(folder / "noise_transfer.txt", ratio)
 
 
 def figures_of(out):
@@ -182,4 +192,84 @@ def test_post_script_fails_without_temperature(tmp_path, monkeypatch):
     write_case(tmp_path, {"int": 1e-6, "reset": 1e-6})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert noise.main([]) == 1
+
+
+def test_ratio_of_an_ideal_integrator():
+    # 200 fF at n = 10 gives 3.98 Gohm at 2 kHz
+    transfer = -1j / (2 * np.pi * 2e3 * 20e-15)
+    assert abs(transfer) == pytest.approx(3.979e9, rel=1e-3)
+    assert noise.charge_ratio(2e3, transfer) == pytest.approx(20e-15, rel=1e-9)
+    # the phase does not enter, the frequency does
+    assert noise.charge_ratio(2e3, abs(transfer)) == pytest.approx(20e-15, rel=1e-9)
+    assert noise.charge_ratio(4e3, transfer) == pytest.approx(10e-15, rel=1e-9)
+
+
+def test_referral_known_answer_and_factor_two():
+    # 1 mV rms through C_F/n = 20 fF is 0.25 pA, through 40 fF 0.5 pA
+    assert noise.refer(1e-6, 20e-15) == pytest.approx(0.25e-12, rel=1e-9)
+    assert noise.refer(1e-6, 40e-15) == pytest.approx(0.5e-12, rel=1e-9)
+    assert noise.refer(1e-6, 20e-15) == pytest.approx(noise.input_current(1e-6, 10), rel=1e-9)
+
+
+def test_referral_refuses_bad_transfer():
+    with pytest.raises(ValueError):
+        noise.charge_ratio(2e3, 0j)
+    with pytest.raises(ValueError):
+        noise.charge_ratio(0.0, 1e9)
+    with pytest.raises(ValueError):
+        noise.refer(1e-6, -20e-15)
+
+
+@pytest.mark.parametrize("ratio", [20e-15, 23e-15])
+def test_post_script_refers_through_the_transfer(tmp_path, monkeypatch, capsys, ratio):
+    # a high C_F at the corner (23 fF for n = 10) raises noise_pa by 15%, not noise_nominal_pa
+    write_case(tmp_path, {"int": 2e-6, "reset": 1e-6}, ratio=ratio)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main(["-n", "10"]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    nominal = np.sqrt((0.25 * 8.944) ** 2 + 2 * 0.0161**2)
+    assert figures["noise_nominal_pa"] == pytest.approx(nominal, rel=0.02)
+    assert figures["noise_pa"] == pytest.approx(nominal * ratio / 20e-15, rel=0.02)
+    assert figures["noise_cf_per_n_ff"] == pytest.approx(ratio * 1e15, rel=1e-4)
+
+
+def test_post_script_prints_the_command_share(tmp_path, monkeypatch, capsys):
+    # the command source carries half the integration phase's power
+    write_case(tmp_path, {"int": 2e-6, "reset": 1e-6}, command_level=2e-6 / np.sqrt(2))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main(["-n", "10"]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    integration = figures["noise_int_pa"]
+    sample = figures["noise_sample_pa"]
+    assert figures["noise_cmd_pa"] == pytest.approx(integration / np.sqrt(2), rel=1e-3)
+    # doubled density: half the power stays, the other half grows fourfold
+    assert figures["noise_cmd2x_pa"] == pytest.approx(np.sqrt(2.5 * integration**2 + 2 * sample**2), rel=1e-3)
+
+
+def test_command_share_above_the_total_fails(tmp_path, monkeypatch):
+    write_case(tmp_path, {"int": 2e-6, "reset": 1e-6}, command_level=3e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main([]) == 1
+
+
+@pytest.mark.parametrize("missing", ["noise_transfer.txt", "noise_int_cmd.txt"])
+def test_post_script_fails_on_missing_transfer_or_share(tmp_path, monkeypatch, missing):
+    write_case(tmp_path, {"int": 2e-6, "reset": 1e-6})
+    (tmp_path / missing).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main([]) == 1
+
+
+def test_post_script_fails_on_a_garbled_or_swept_transfer(tmp_path, monkeypatch):
+    write_case(tmp_path, {"int": 2e-6, "reset": 1e-6})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_transfer(tmp_path / "noise_transfer.txt", rows=2)
+    assert noise.main([]) == 1
+    (tmp_path / "noise_transfer.txt").write_text("2000 0 garbled\n")
     assert noise.main([]) == 1
