@@ -550,11 +550,18 @@ of the specification's ranges and at the ends of the vcmd range, outside CI
 Using the channel
 -----------------
 
-Drive clk with a 200 kHz clock and hold rst_n low until the supply is up.
-After a 10 us supply ramp from zero, every bias current is within 5% of its
-final value 9 us after the ramp starts at every corner, so the first frame
-after the release is good. Read vi and vf while valid is high, and recover the current as
-(C_F/n)(V_f - V_i)/dt with C_F = 200 fF and dt = 80 us.
+Drive clk with a 200 kHz clock and hold rst_n low for at least 200 us after
+the supply is up. While rst_n is low, bias_gen bypasses the 12 Mohm resistor of
+its vref filter, so vref follows its divider (0.65 Mohm into 22 pF) and
+settles to within 0.1 mV about 155 us after the start of a 10 us ramp from zero
+at ss_cold and 110 us at ff_hot. Through the filter it would take about 2 ms.
+Every bias current is within 5% of its final value 9 us after the ramp starts.
+Released after 200 us, the channel's first frame that valid marks (100 pA at
+n = 1) reads within 0.006% of the same frame in a settled channel (powerup
+bench, extracted core, -0.0054% at tt, 0.0018% at ss_cold and -0.0011% at
+ff_hot). Read vi and vf while
+valid is high, and recover the current as (C_F/n)(V_f - V_i)/dt with
+C_F = 200 fF and dt = 80 us.
 
 Subtract a frame taken with no cell current from every later frame, at the same
 gain. The two S/H buffers are different amplifiers, so the difference of their
@@ -580,6 +587,35 @@ Keep vcmd within 0.65 to 0.75 V. At the fast, hot corners the folding node of
 ota_fc sits highest, so the low end of vcmd with +500 pA leaves the output
 cascode the least headroom (0.064% nonlinearity there, in the crossing runs).
 
+Drive vcmd from a source with at most 20 nV/rtHz of white noise, a 1/f corner
+at or below 1 kHz and an output impedance of at most 1 kohm. The sensor's bath
+is not tied to vcmd, so the source's noise reaches vint as e_c (1 + C_in/C_F)
+and adds to the amplifier's own, and the 2 pF of decoupling on vcmd does not
+filter it inside the CDS band. A precision reference behind a low-noise buffer
+meets this. With such a source the noise bench gives the figures below, and
+at twice its density (40 nV/rtHz white) the channel still meets the 0.5 pA
+stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Noise at n = 10 (pA rms, .noise estimate, extracted core)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - noise_pa, with the command source
+     - 0.201
+     - 0.189
+     - 0.234
+   * - Command source's share, noise_cmd_pa
+     - 0.081
+     - 0.074
+     - 0.092
+   * - At twice the source's density, noise_cmd2x_pa
+     - 0.246
+     - 0.228
+     - 0.283
+
 Limits
 ------
 
@@ -589,6 +625,11 @@ Limits
   operating point of its own, so the noise bench holds it with 10 Gohm
   resistors whose poles (80 and 160 Hz) sit where the CDS weight is below
   2e-3.
+- The noise is referred to the input through the transfer from the cell
+  current to vpost at 2 kHz, taken in the same run, so it follows the corner's
+  C_F and n. The fixture's poles make that transfer read about 0.4% low, which
+  raises the figure by as much. noise_nominal_pa is referred through
+  C_F = 200 fF and n = 10 instead.
 - C_F is untrimmed, as above.
 - The offset between the two S/H buffers is not removed by CDS and needs the
   zero frame.

@@ -458,3 +458,46 @@ Length of the channel's sign-off
    the whole run (169 min over 8 cores) allows about 21 minutes. make signoff
    now runs the channel's sign-off with 16 jobs, so every long bench starts at
    once and the runs share the cores.
+
+Charge of the vref bypass at release
+   The bypass was first drawn at W/L = 0.42/0.5. A scratch bench of bias_gen
+   alone with the 2 pF decoupling on vref gave 15.4 kohm of on-resistance at
+   ss_cold and 8.3 kohm at ff_hot, and a step of 21 uV (0.47 fC) at ss_cold and
+   49 uV (1.09 fC) at ff_hot on vref when rst_n was released, where about 0.3 fC
+   had been expected. At the minimum length of 0.15 um the same bench gave
+   9.9 and 2.9 kohm, and 9 and 21 uV (0.21 and 0.45 fC), so the bypass now has
+   that length. vref still settles to within 0.1 mV 164 us (ss_cold) and 110 us
+   (ff_hot) after the start of a 10 us supply ramp, because the divider, not
+   the bypass, sets the time constant.
+
+First clock edge from an operating point
+   The gain register has no reset, so at an operating point it can rest at
+   n = 10. The first clock edge loads n = 1, which moves the post-amplifier's
+   switched units and pulls vref down by about 0.22 mV (powerup at tt, the run
+   from the operating point). A channel bench that releases rst_n 7 us after
+   its start leaves the bypass too little time to take this out, so vref
+   then drifts back through the 12 Mohm filter by about 40 uV over the first
+   frame, which is about 0.2% of 100 pA at n = 1. The first draft of the
+   power-up bench used such a run as its reference and read -0.17% at tt for
+   that reason alone. Its reference run now keeps rst_n low for 57 us. frames,
+   linearity, frames_n10, recovery and power still release at 7 us, so their
+   first frame carries this drift.
+
+Power-up without the bypass
+   A scratch run of powerup at tt (extracted core) with a copy of bias_gen
+   that lacks the bypass transistor (``signoff sim`` of a scratch configuration
+   that names the copy as bias_gen's schematic) read 388.3 pA in the first frame
+   against 97.85 pA settled, an error of 296.9%, so the powerup row fails
+   without the bypass. With the bypass the row reads -0.0054% at tt, 0.0018% at
+   ss_cold and -0.0011% at ff_hot.
+
+Noise of the command source
+   The noise bench tied the sensor's bath to vcmd, so the command source's
+   noise cancelled. With the bath on ground and vcmd driven by 20 nV/rtHz
+   white, a 1/f corner at 1 kHz and 1 kohm, noise_pa at tt went from 0.179 to
+   0.196 pA when referred through the nominal C_F and n, and the source
+   carries 0.081 pA of it. The bench now also refers the noise through the
+   transfer from the cell current to vpost that it measures at 2 kHz: C_F/n
+   reads 20.54 fF at tt, 23.26 fF at ss_cold and 18.04 fF at ff_hot, which
+   raises noise_pa at ss_cold by 16% over the nominal referral (0.189 against
+   0.162 pA) and lowers it at ff_hot by 10% (0.234 against 0.259 pA).
