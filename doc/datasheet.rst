@@ -553,7 +553,7 @@ Using the channel
 Drive clk with a 200 kHz clock and hold rst_n low for at least 200 us after
 the supply is up. While rst_n is low, bias_gen bypasses the 12 Mohm resistor of
 its vref filter, so vref follows its divider (0.65 Mohm into 22 pF) and
-settles to within 0.1 mV about 155 us after the start of a 10 us ramp from zero
+settles to within 0.1 mV about 164 us after the start of a 10 us ramp from zero
 at ss_cold and 110 us at ff_hot. Through the filter it would take about 2 ms.
 Every bias current is within 5% of its final value 9 us after the ramp starts.
 Released after 200 us, the channel's first frame that valid marks (100 pA at
