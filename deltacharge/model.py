@@ -12,6 +12,7 @@ import numpy as np
 from deltacharge import cds, noise
 
 BOLTZMANN = 1.380649e-23
+ELEMENTARY_CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 # Whole-cell planar column of Table I in Kim et al., "Performance Comparison of Low Current
@@ -103,6 +104,16 @@ class Sensor:
         return denominator / numerator
 
 
+def input_admittance(sensor, c_amp):
+    """Admittance at in seen by the amplifier's noise: the sensor's Y_M and s C_amp beside C_S."""
+    sensor_admittance = sensor.admittance
+    c_amp = checked("C_amp", c_amp, allow_zero=True)
+
+    def admittance(frequency):
+        return sensor_admittance(frequency) + 2j * np.pi * np.asarray(frequency, dtype=float) * c_amp
+    return admittance
+
+
 def input_capacitance(c_core, sensor, c_wire=C_WIRE):
     """Whole capacitance at in other than C_F: the core's, the wire's and the sensor's C_S and C_M."""
     return c_core + c_wire + sensor.c_s + sensor.c_m
@@ -136,6 +147,7 @@ class Channel:
     c_hold: float = noise.C_HOLD
     c_wire: float = C_WIRE
     sensor: Sensor = field(default_factory=Sensor)
+    hold_offset: float = 0.0    # offset of the V_f buffer less the V_i buffer's (V)
 
     def __post_init__(self):
         for name in ("c_f", "gain_open", "unity", "vref", "post_gain", "post_gain_10", "post_bandwidth_10",
@@ -143,7 +155,7 @@ class Channel:
             checked(name, getattr(self, name))
         checked("c_core", self.c_core, allow_zero=True)
         checked("c_wire", self.c_wire, allow_zero=True)
-        for name in ("leak_low", "leak_high", "offset"):
+        for name in ("leak_low", "leak_high", "offset", "hold_offset"):
             checked(name, getattr(self, name), positive=False)
         if checked("temperature", self.temperature, positive=False) <= -KELVIN:
             raise ParameterError(f"temperature {self.temperature:g} C is below absolute zero")
@@ -162,6 +174,18 @@ class Channel:
     @property
     def c_in(self):
         return input_capacitance(self.c_core, self.sensor, self.c_wire)
+
+    @property
+    def c_amp(self):
+        """Capacitance at in on the amplifier's side of the pin, the core's and the wire's."""
+        return self.c_core + self.c_wire
+
+    def admittance(self, frequency):
+        return input_admittance(self.sensor, self.c_amp)(frequency)
+
+    def leak_magnitude(self):
+        """Larger of the two measured leakage currents, by magnitude (A)."""
+        return max(abs(self.leak_low), abs(self.leak_high))
 
     def gain_error(self):
         """Share of the charge lost to the integrator's finite gain, (1 + C_in/C_F)/A0."""
@@ -239,7 +263,7 @@ def vint_step(channel, current, dt=cds.DT, bath=0.0):
 
 
 def cds_output(channel, current, gain, dt=cds.DT, bath=0.0):
-    """V_f - V_i for a cell current at post-gain n, with finite gain, leakage, offset and the holds."""
+    """V_f - V_i for a cell current at post-gain n, with finite gain, leakage, offsets and the holds."""
     checked("current", current, positive=False)
     checked("dt", dt)
     post = channel.post(gain)
@@ -248,12 +272,20 @@ def cds_output(channel, current, gain, dt=cds.DT, bath=0.0):
     # vpost at each hold, from its level at the post-amplifier's release
     level_i = channel.vref + rise * POST_LEAD / dt
     level_f = level_i + rise
-    return rise + channel.hold_error(level_f) - channel.hold_error(level_i)
+    return rise + channel.hold_error(level_f) - channel.hold_error(level_i) + channel.hold_offset
 
 
 def recovered_current(output, gain, dt=cds.DT, c_f=cds.C_F):
     """Current that the CDS reader recovers from V_f - V_i, (C_F/n)(V_f - V_i)/dt."""
     return (c_f / gain) * output / dt
+
+
+def offset_current(offset, gain, dt=cds.DT, c_f=cds.C_F):
+    """Input current that the CDS reader reports for an offset between the two held samples."""
+    offset = checked("hold offset", offset, positive=False)
+    if gain not in (1, 10):
+        raise ParameterError(f"post-gain n must be 1 or 10, not {gain}")
+    return recovered_current(offset, gain, checked("dt", dt), checked("C_F", c_f))
 
 
 def rms(density, low, high, points=4000):
@@ -336,20 +368,34 @@ def held_sample_noise(source, bandwidth, temperature, c_hold, gain, c_f, dt):
     return (c_f / (gain * checked("dt", dt))) * math.sqrt(variance)
 
 
+def shot_noise(current, dt):
+    """rms input current of a current's shot noise averaged over the window.
+
+    The one-sided density 2qI through a boxcar of length dt integrates to qI/dt.
+    """
+    current = checked("shot current", current, allow_zero=True)
+    return math.sqrt(ELEMENTARY_CHARGE * current / checked("dt", dt))
+
+
 def integrator_bandwidth(channel):
     """Closed-loop bandwidth of the integrator, the unity-gain frequency times C_F/(C_F + C_in)."""
     return channel.unity * channel.c_f / (channel.c_f + channel.c_in)
 
 
 def channel_noise(channel, rate=10e3, gain=10):
-    """The channel's input-referred rms noise and its parts, in A, at a sample rate and n = 10."""
+    """The channel's input-referred rms noise and its parts, in A, at a sample rate and n = 10.
+
+    The shot term takes the larger of the two measured leakage currents. Those are net currents
+    into in, so two opposite junction currents that cancel leave less shot noise here than
+    they make on the die.
+    """
     if gain != 10:
         raise ParameterError("the post-amplifier's bandwidth and noise are measured at n = 10 only")
     dt = FRAME_SHARE / checked("sample rate", rate)
     post = channel.post(gain)
     corners = [integrator_bandwidth(channel), channel.post_bandwidth_10]
     parts = {
-        "window": window_noise(channel.core_noise, channel.sensor.admittance, dt, rate / 2),
+        "window": window_noise(channel.core_noise, channel.admittance, dt, rate / 2),
         "sampled": sampled_noise(channel.core_noise, channel.c_in, channel.c_f, dt, corners),
         "post": post_noise(channel.post_noise, channel.post_noise_gain_10, post, channel.c_f, dt,
                            channel.post_bandwidth_10),
@@ -357,10 +403,11 @@ def channel_noise(channel, rate=10e3, gain=10):
                            channel.post_bandwidth_10),
         "sample": held_sample_noise(channel.buffer_noise, channel.buffer_bandwidth, channel.temperature,
                                     channel.c_hold, post, channel.c_f, dt),
+        "shot": shot_noise(channel.leak_magnitude(), dt),
     }
     # The window term's capacitive part lies inside the sampled term, so it is not added again
     parts["total"] = math.sqrt(parts["sampled"] ** 2 + parts["post"] ** 2 + parts["vref"] ** 2
-                               + 2 * parts["sample"] ** 2)
+                               + 2 * parts["sample"] ** 2 + parts["shot"] ** 2)
     return parts
 
 
@@ -372,21 +419,24 @@ def thermal_current(r_f, temperature):
     return 4 * BOLTZMANN * kelvin / checked("R_F", r_f)
 
 
-def resistive_density(frequency, source, sensor, r_f, temperature):
+def resistive_density(frequency, source, sensor, r_f, temperature, *, c_amp):
     """S_I = (e_M^2 + e_R^2)/R_F^2 + e_M^2 Y_M (Y_M + 2/R_F) of the resistive-feedback TIA.
 
-    Y_M is complex, so the amplifier's part is taken as e_M^2 |1 + Y_M R_F|^2 / R_F^2, from
-    equation 3 of Kim et al.; for a real Y_M it is their equation 5 exactly.
+    Y_M is the sensor's admittance with C_amp beside C_S. It is complex, so the amplifier's
+    part is taken as e_M^2 |1 + Y_M R_F|^2 / R_F^2, from equation 3 of Kim et al.; for a real
+    Y_M it is their equation 5 exactly.
     """
     r_f = checked("R_F", r_f)
     e_m = source.density(frequency)
-    y_m = sensor.admittance(frequency)
+    y_m = input_admittance(sensor, c_amp)(frequency)
     return thermal_current(r_f, temperature) + e_m * np.abs(1 + y_m * r_f) ** 2 / r_f**2
 
 
-def resistive_noise(source, sensor, r_f, temperature, band, low=LOWEST_FREQUENCY):
+def resistive_noise(source, sensor, r_f, temperature, band, *, c_amp, low=LOWEST_FREQUENCY):
     """rms input current of the TIA over a band."""
-    return rms(lambda frequency: resistive_density(frequency, source, sensor, r_f, temperature), low, band)
+    checked("C_amp", c_amp, allow_zero=True)
+    return rms(lambda frequency: resistive_density(frequency, source, sensor, r_f, temperature, c_amp=c_amp),
+               low, band)
 
 
 def main(argv=None):
@@ -407,6 +457,8 @@ def main(argv=None):
     parser.add_argument("--bandwidth", default="100e3",
                         help="noise bandwidth of the integrator's readout, one pole (Hz)")
     parser.add_argument("--temperature", default="27", help="temperature (C)")
+    parser.add_argument("--hold-offset", default="0",
+                        help="offset of the V_f sample less the V_i sample's (V), printed as an input current")
     args = parser.parse_args(argv)
 
     try:
@@ -421,11 +473,13 @@ def main(argv=None):
         rate = checked("--rate", args.rate)
         bandwidth = checked("--bandwidth", args.bandwidth)
         temperature = checked("--temperature", args.temperature, positive=False)
+        hold_offset = checked("--hold-offset", args.hold_offset, positive=False)
         dt = FRAME_SHARE / rate
-        window = window_noise(source, sensor.admittance, dt, rate / 2)
+        window = window_noise(source, input_admittance(sensor, c_amp), dt, rate / 2)
         sampled = sampled_noise(source, input_capacitance(c_amp, sensor, 0.0), c_f, dt, [bandwidth])
-        resistive = resistive_noise(source, sensor, r_f, temperature, rate / 2)
+        resistive = resistive_noise(source, sensor, r_f, temperature, rate / 2, c_amp=c_amp)
         floor = math.sqrt(thermal_current(r_f, temperature))
+        offsets = [offset_current(hold_offset, gain, dt, c_f) for gain in (1, 10)]
     except ParameterError as error:
         parser.error(str(error))
 
@@ -436,6 +490,9 @@ def main(argv=None):
     print(f"resistive feedback, R_F = {r_f:g} ohm:")
     print(f"  4kT/R_F alone:                              {floor * 1e15:.4g} fA/rtHz")
     print(f"  S_I over the band:                          {resistive * 1e12:.4g} pA rms")
+    if hold_offset:
+        print(f"S/H offset of {hold_offset * 1e3:g} mV, referred to the input: {offsets[0] * 1e12:.4g} pA at n = 1, "
+              f"{offsets[1] * 1e12:.4g} pA at n = 10")
     return 0
 
 

@@ -444,7 +444,7 @@ def main(argv=None):
     print(f"model_mv = {predicted * 1e3:.5f}")
     print(f"transistor_mv = {measured * 1e3:.5f}")
     print("note: the noise figures below are the model's, at n = 10 and 10 kS/s")
-    for name in ("window", "sampled", "post", "vref", "sample", "total"):
+    for name in ("window", "sampled", "post", "vref", "sample", "shot", "total"):
         print(f"noise_model_{name}_pa = {parts[name] * 1e12:.4f}")
     print(f"error_pct = {error_pct(predicted, measured):.4f}")
     return 0

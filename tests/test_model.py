@@ -1,6 +1,8 @@
 """Channel model and model bench tests."""
 
 import json
+import re
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -9,6 +11,7 @@ import pytest
 
 from deltacharge import model, model_bench
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "model"
 # The corner header that signoff wrote for a run at ss_cold
 HEADER = Path(__file__).parent / "fixtures" / "model" / "header_ss_cold.spice"
@@ -85,6 +88,32 @@ def test_hold_errors_enter_as_a_difference():
     # swapped errors turn the difference over
     swapped = ideal_channel(hold_levels=(0.2, 0.8), hold_errors=(0.0, -0.6e-3))
     assert model.cds_output(swapped, 100e-12, 1) == pytest.approx(40e-3 - 40e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset, expected", [(1e-3, 41e-3), (-1e-3, 39e-3)])
+def test_hold_offset_adds_to_the_difference(offset, expected):
+    channel = ideal_channel(hold_offset=offset)
+    assert model.cds_output(channel, 100e-12, 1) == pytest.approx(expected, rel=1e-6)
+    # with no current the reader sees the offset alone, 2.5 pA per mV at n = 1
+    reading = model.recovered_current(model.cds_output(channel, 0.0, 1), 1)
+    assert reading == pytest.approx(offset / 1e-3 * 2.5e-12, rel=1e-6)
+
+
+def test_offset_referred_to_the_input():
+    # C_F/(n dt) = 200 fF / 80 us: 1 mV is 2.5 pA at n = 1 and 0.25 pA at n = 10
+    assert model.offset_current(1e-3, 1) == pytest.approx(2.5e-12, rel=1e-9)
+    assert model.offset_current(1e-3, 10) == pytest.approx(0.25e-12, rel=1e-9)
+    assert model.offset_current(-1e-3, 1) == pytest.approx(-2.5e-12, rel=1e-9)
+    with pytest.raises(model.ParameterError, match="hold offset"):
+        model.offset_current("1 mV", 1)
+    with pytest.raises(model.ParameterError, match="n must be"):
+        model.offset_current(1e-3, 2)
+
+
+def test_hold_offset_defaults_to_zero_and_must_be_a_number():
+    assert model.read_parameters(CASES / "parameters_tt.json").hold_offset == 0.0
+    with pytest.raises(model.ParameterError, match="hold_offset"):
+        ideal_channel(hold_offset="abc")
 
 
 def test_level_outside_the_held_levels_refused():
@@ -167,8 +196,41 @@ def test_resistive_form_by_hand():
     #   e_M^2 |1 + Y_M R_F|^2 / R_F^2 = 5.52497e-17 * 2290.04 / 6.25e14 = 2.02439e-28
     #   plus 4kT/R_F = 6.63043e-28 gives 8.65482e-28 A^2/Hz
     source = model.Noise(KIM_THERMAL, KIM_FLICKER)
-    density = model.resistive_density(1e6, source, model.Sensor(), 25e6, ROOM)
+    density = model.resistive_density(1e6, source, model.Sensor(), 25e6, ROOM, c_amp=0.0)
     assert density == pytest.approx(8.65482e-28, rel=1e-4)
+
+
+def test_resistive_form_with_the_amplifier_capacitance_by_hand():
+    # 1 pF beside C_S adds j2 pi 1e6 1e-12 25e6 = j157.080 to Y_M R_F, so 0.22459 + j204.918:
+    #   |1 + Y_M R_F|^2 = 1.22459^2 + 204.918^2 = 41993.03
+    #   5.52497e-17 * 41993.03 / 6.25e14 = 3.71216e-27, plus 4kT/R_F gives 4.37521e-27 A^2/Hz
+    source = model.Noise(KIM_THERMAL, KIM_FLICKER)
+    density = model.resistive_density(1e6, source, model.Sensor(), 25e6, ROOM, c_amp=1e-12)
+    assert density == pytest.approx(4.37521e-27, rel=1e-4)
+
+
+def test_input_admittance_adds_the_amplifier_capacitance():
+    # 1 pF at 1 MHz is j6.28319e-6 S beside the sensor's j1.91355e-6 S
+    admittance = model.input_admittance(model.Sensor(), 1e-12)(1e6)
+    assert admittance.real == pytest.approx(8.983e-9, rel=1e-3)
+    assert admittance.imag == pytest.approx(8.19674e-6, rel=1e-4)
+    with pytest.raises(model.ParameterError, match="C_amp"):
+        model.input_admittance(model.Sensor(), -1e-12)
+
+
+@pytest.mark.parametrize("capacitance", [300e-15, 20e-12])
+def test_amplifier_capacitance_counts_as_c_s(capacitance):
+    source = model.Noise(KIM_THERMAL, KIM_FLICKER)
+    on_sensor = model.Sensor(c_s=capacitance)
+    on_amplifier = model.Sensor(c_s=0.0)
+    window = model.window_noise(source, model.input_admittance(on_sensor, 0.0), DT, 5e3)
+    assert model.window_noise(source, model.input_admittance(on_amplifier, capacitance), DT, 5e3) == pytest.approx(
+        window, rel=1e-9)
+    resistive = model.resistive_noise(source, on_sensor, 25e6, ROOM, 5e3, c_amp=0.0)
+    assert model.resistive_noise(source, on_amplifier, 25e6, ROOM, 5e3, c_amp=capacitance) == pytest.approx(
+        resistive, rel=1e-9)
+    # and it is not left out: the sensor alone gives a smaller window
+    assert model.window_noise(source, model.input_admittance(on_amplifier, 0.0), DT, 5e3) < 0.5 * window
 
 
 def test_resistive_form_is_kims_equation_for_a_real_admittance():
@@ -179,7 +241,7 @@ def test_resistive_form_is_kims_equation_for_a_real_admittance():
     e_r = 4 * model.BOLTZMANN * 300.15 * 25e6
     y_m = 1 / 2e6
     expected = (e_m + e_r) / 25e6**2 + e_m * y_m * (y_m + 2 / 25e6)
-    assert model.resistive_density(1e3, source, sensor, 25e6, ROOM) == pytest.approx(expected, rel=1e-9)
+    assert model.resistive_density(1e3, source, sensor, 25e6, ROOM, c_amp=0.0) == pytest.approx(expected, rel=1e-9)
 
 
 def test_window_of_white_current_noise():
@@ -226,10 +288,45 @@ def test_held_sample_is_kt_over_c_and_the_buffer():
 
 
 def test_channel_noise_adds_its_parts():
-    parts = model.channel_noise(ideal_channel())
-    expected = np.sqrt(parts["sampled"] ** 2 + parts["post"] ** 2 + parts["vref"] ** 2 + 2 * parts["sample"] ** 2)
+    parts = model.channel_noise(ideal_channel(leak_low=1e-12, leak_high=1e-12))
+    expected = np.sqrt(parts["sampled"] ** 2 + parts["post"] ** 2 + parts["vref"] ** 2 + 2 * parts["sample"] ** 2
+                       + parts["shot"] ** 2)
+    assert parts["shot"] > 0
     assert parts["total"] == pytest.approx(expected, rel=1e-9)
     assert parts["total"] > max(parts["sampled"], parts["post"])
+
+
+def test_channel_window_counts_the_core_and_wire_as_c_s():
+    # e C/T sqrt(2B - sin(4 pi B T)/(2 pi T)) for 300 fF over 5 kHz at T = 80 us
+    moved = ideal_channel(c_core=300e-15, c_wire=0.0)
+    assert moved.c_amp == pytest.approx(300e-15)
+    window = model.channel_noise(moved)["window"]
+    closed = 1e-8 * 300e-15 / DT * np.sqrt(2 * 5e3 - np.sin(4 * np.pi * 5e3 * DT) / (2 * np.pi * DT))
+    assert window == pytest.approx(closed, rel=2e-3)
+    on_sensor = ideal_channel(c_core=0.0, c_wire=0.0, sensor=model.Sensor(r_m=1e30, c_m=0.0, r_s=0.0, c_s=300e-15))
+    assert model.channel_noise(on_sensor)["window"] == pytest.approx(window, rel=1e-9)
+
+
+def test_shot_noise_of_one_picoamp():
+    # sqrt(q I / dt) = sqrt(1.602e-19 * 1e-12 / 80e-6) = 44.75 fA, and twice that for 4 pA
+    assert model.shot_noise(1e-12, DT) == pytest.approx(44.752e-15, rel=1e-4)
+    assert model.shot_noise(4e-12, DT) == pytest.approx(2 * 44.752e-15, rel=1e-9)
+    with pytest.raises(model.ParameterError, match="shot current"):
+        model.shot_noise(-1e-12, DT)
+
+
+def test_shot_noise_is_2qi_through_the_window():
+    # white current 2qI, written as a voltage density on a conductance, through the boxcar
+    conductance = 1e-6
+    source = model.Noise(2 * model.ELEMENTARY_CHARGE * 1e-12 / conductance**2, 0.0)
+    result = model.window_noise(source, lambda f: np.full_like(f, conductance), DT, band=2000 / DT)
+    assert result == pytest.approx(model.shot_noise(1e-12, DT), rel=2e-3)
+
+
+@pytest.mark.parametrize("low, high", [(-1e-12, 0.25e-12), (0.25e-12, -1e-12)])
+def test_shot_noise_takes_the_larger_leakage(low, high):
+    parts = model.channel_noise(ideal_channel(leak_low=low, leak_high=high))
+    assert parts["shot"] == pytest.approx(44.752e-15, rel=1e-4)
 
 
 def test_noise_rises_with_the_sample_rate():
@@ -254,8 +351,26 @@ def test_command_line_prints_both_forms(capsys):
     assert "25.75 fA/rtHz" in out
 
 
+def test_command_line_counts_c_amp_as_c_s(capsys):
+    kim = ["--thermal", str(KIM_THERMAL), "--flicker", str(KIM_FLICKER)]
+    _, on_sensor = run_cli(capsys, kim + ["--c-s", "20e-12", "--c-amp", "0"])
+    _, on_amplifier = run_cli(capsys, kim + ["--c-s", "0", "--c-amp", "20e-12"])
+    _, neither = run_cli(capsys, kim + ["--c-s", "0", "--c-amp", "0"])
+    assert on_sensor == on_amplifier
+    window = [line for line in on_amplifier.splitlines() if "equation 11" in line]
+    assert window and window[0] not in neither
+
+
+def test_command_line_refers_a_hold_offset(capsys):
+    code, out = run_cli(capsys, ["--thermal", str(KIM_THERMAL), "--flicker", str(KIM_FLICKER), "--hold-offset", "1e-3"])
+    assert code == 0
+    assert "2.5 pA at n = 1, 0.25 pA at n = 10" in out
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["--flicker", "1e-13"], "--thermal"),
+    (["--thermal", "5e-17", "--flicker", "1e-13", "--c-amp", "-1e-12"], "--c-amp"),
+    (["--thermal", "5e-17", "--flicker", "1e-13", "--hold-offset", "one"], "--hold-offset"),
     (["--thermal", "-1e-17", "--flicker", "1e-13"], "--thermal"),
     (["--thermal", "5e-17", "--flicker", "1e-13", "--c-f", "two hundred"], "--c-f"),
     (["--thermal", "5e-17", "--flicker", "1e-13", "--rate", "0"], "--rate"),
@@ -397,6 +512,65 @@ def test_frame_with_a_flat_vint_refused():
 @pytest.mark.parametrize("predicted, measured, expected", [(39.0, 40.0, 2.5), (40.0, 39.0, 2.5641), (-39.0, -40.0, 2.5)])
 def test_error_in_both_orders(predicted, measured, expected):
     assert model_bench.error_pct(predicted, measured) == pytest.approx(expected, rel=1e-4)
+
+
+def agreement_limit():
+    limits = tomllib.loads((ROOT / "signoff" / "headstage.limits.toml").read_text())
+    rows = [row for row in limits["spec"] if row["name"] == "model_agreement"]
+    assert len(rows) == 1 and rows[0]["figure"] == "model.error_pct"
+    return rows[0]["max"]
+
+
+@pytest.mark.parametrize("share, expected", [(1.03, 2.9126), (0.97, 3.0928)])
+def test_transistors_three_percent_away_fail_the_row(share, expected):
+    figure = model_bench.error_pct(40e-3, 40e-3 * share)
+    assert figure == pytest.approx(expected, rel=1e-4)
+    assert figure > agreement_limit()
+
+
+class StandInRunner:
+    """Runs nothing: the frame's process is already finished."""
+
+    class Finished:
+        def poll(self):
+            return 0
+
+    def __init__(self, folder, *arguments):
+        self.folder = Path(folder)
+
+    def start(self, name, parameters=None):
+        (self.folder / name).mkdir(exist_ok=True)
+        (self.folder / name / "run.log").write_text("gain_bit_at_start = 0.001\n")
+        return self.Finished()
+
+    def finish(self, name, process):
+        return self.folder / name
+
+
+@pytest.mark.parametrize("share, expected", [(1.03, "2.9126"), (0.97, "3.0928"), (1.005, "0.4975")])
+def test_bench_prints_the_agreement_it_finds(tmp_path, monkeypatch, capsys, share, expected):
+    channel = ideal_channel(leak_low=-1e-12, leak_high=1e-12)
+    predicted = model.cds_output(channel, model_bench.FRAME_CURRENT, 1)
+    frame = model_bench.cds.Frame(t_i=25e-6, v_i=0.5, t_f=105e-6, v_f=0.5 + predicted * share)
+    monkeypatch.setattr(model_bench, "Runner", StandInRunner)
+    monkeypatch.setattr(model_bench, "check_corner", lambda *arguments: None)
+    monkeypatch.setattr(model_bench, "check_netlist", lambda netlist: "the schematics of every block")
+    monkeypatch.setattr(model_bench, "measure", lambda *arguments, **options: channel)
+    monkeypatch.setattr(model_bench.wrdata, "read", lambda *arguments, **options: np.zeros((2, 5)))
+    monkeypatch.setattr(model_bench, "frame_record", lambda data, vdd: frame)
+    monkeypatch.setattr(model_bench, "frame_steps", lambda nodes, record: (-predicted, 1.0))
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    assert model_bench.main([]) == 0
+    out = capsys.readouterr().out
+    printed = re.findall(r"^error_pct = (\S+)$", out, re.MULTILINE)
+    assert printed == [expected]
+    assert (float(printed[0]) > agreement_limit()) == (share != 1.005)
+    # a picoamp of leakage makes 44.75 fA of shot noise over 80 us
+    assert "noise_model_shot_pa = 0.0448" in out
+    assert (tmp_path / "model_parameters.json").exists()
 
 
 def test_error_against_no_output_refused():
