@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from deltacharge import cds, model, model_bench  # noqa: E402
+from deltacharge import cds, frames, model, model_bench  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FULL_SCALE = 500e-12
@@ -20,7 +20,7 @@ TRANSISTOR_CURRENTS = (-500e-12, -250e-12, 0.0, 250e-12, 500e-12)
 RATES = np.arange(1, 21) * 1e3
 TABLE_RATES = (1e3, 2e3, 5e3, 10e3, 20e3)
 R_F = 25e6
-NOISE_PARTS = ("window", "sampled", "post", "vref", "sample")
+NOISE_PARTS = ("window", "sampled", "post", "vref", "sample", "shot")
 ESTIMATE_FIGURES = ("noise_int_pa", "noise_sample_pa", "noise_pa")
 AGREEMENT_FIGURES = ("model_mv", "transistor_mv", "error_pct")
 WRITTEN = "Written by python3 -m deltacharge.model_records"
@@ -47,19 +47,26 @@ def linearity_sweep(channel, points=SWEEP_POINTS, full_scale=FULL_SCALE):
     return currents, outputs, deviation(currents, recovered)
 
 
-def transistor_deviation(record, expected=TRANSISTOR_CURRENTS):
-    """Deviation of each frame of a linearity run, read from its frame record."""
+def model_linearity(channel, expected=TRANSISTOR_CURRENTS):
+    """The model at the linearity bench's currents: CDS output, deviation and the bench's nonlinearity."""
+    outputs = np.array([model.cds_output(channel, current, 1) for current in expected])
+    recovered = model.recovered_current(outputs, 1)
+    return outputs, deviation(expected, recovered), frames.nonlinearity(recovered, expected)
+
+
+def transistor_linearity(record, expected=TRANSISTOR_CURRENTS):
+    """Deviation of each frame of a linearity run and its nonlinearity, read from its frame record."""
     currents = [cds.current(frame, 1) for frame in cds.read_record(record)]
     if len(currents) != len(expected):
         raise ValueError(f"{record}: {len(currents)} frames, expected {len(expected)}")
-    return deviation(expected, currents)
+    return deviation(expected, currents), frames.nonlinearity(currents, expected)
 
 
 def noise_against_rate(channel, rates=RATES):
     """The channel's noise at n = 10 and the TIA's over f_s/2, with the same amplifier, at each rate."""
     capacitive = np.array([model.channel_noise(channel, rate)["total"] for rate in rates])
-    resistive = np.array([model.resistive_noise(channel.core_noise, channel.sensor, R_F, channel.temperature, rate / 2)
-                          for rate in rates])
+    resistive = np.array([model.resistive_noise(channel.core_noise, channel.sensor, R_F, channel.temperature, rate / 2,
+                                                c_amp=channel.c_amp) for rate in rates])
     return capacitive, resistive
 
 
@@ -78,16 +85,20 @@ def write_csv(path, header, columns, source):
     print(f"wrote {path}", flush=True)
 
 
-def plot_linearity(path, sweeps, transistors):
+def plot_linearity(path, sweeps, points, transistors):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for corner, (currents, _, deviations) in sweeps.items():
-        line, = axes.plot(currents * 1e12, deviations, label=f"model, {corner}", linewidth=1)
+    currents = np.array(TRANSISTOR_CURRENTS) * 1e12
+    for corner, deviations in points.items():
+        line, = axes.plot(currents, deviations, "x", label=f"model, {corner}", markersize=6)
+        if corner in sweeps:
+            axes.plot(sweeps[corner][0] * 1e12, sweeps[corner][2], ":", color=line.get_color(), linewidth=0.8,
+                      label=f"model curve, 101 points, {corner}")
         if corner in transistors:
-            axes.plot(np.array(TRANSISTOR_CURRENTS) * 1e12, transistors[corner], "o", color=line.get_color(),
-                      label=f"transistors, {corner}", markersize=4)
+            axes.plot(currents, transistors[corner], "o", color=line.get_color(), fillstyle="none",
+                      label=f"transistors, {corner}", markersize=5)
     axes.set_xlabel("cell current (pA), n = 1")
     axes.set_ylabel("deviation from line (% of 500 pA)")
-    axes.set_title("Linearity: model (101 points) and the linearity bench (5 frames)", fontsize=10)
+    axes.set_title("Linearity at the linearity bench's five currents", fontsize=10)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -126,7 +137,8 @@ def table(header, rows):
 
 def record(runs, out, corners, commands, date):
     """Read the runs, write the CSV files, the plots and the record, and return the record's path."""
-    channels, agreement, estimates, sweeps, transistors, parts, noise = {}, {}, {}, {}, {}, {}, {}
+    channels, agreement, estimates, sweeps, parts, noise = {}, {}, {}, {}, {}, {}
+    points, transistors = {}, {}
     netlists = set()
     for corner in corners:
         folder = run_folder(runs, "model", corner)
@@ -136,7 +148,8 @@ def record(runs, out, corners, commands, date):
         agreement[corner] = model_bench.read_figures(folder / "command.log", AGREEMENT_FIGURES)
         estimates[corner] = model_bench.read_figures(run_folder(runs, "noise", corner) / "post.log", ESTIMATE_FIGURES)
         sweeps[corner] = linearity_sweep(channels[corner])
-        transistors[corner] = transistor_deviation(run_folder(runs, "linearity", corner) / "frames.csv")
+        points[corner] = model_linearity(channels[corner])
+        transistors[corner] = transistor_linearity(run_folder(runs, "linearity", corner) / "frames.csv")
         parts[corner] = model.channel_noise(channels[corner])
         noise[corner] = noise_against_rate(channels[corner])
     if len(netlists) != 1:
@@ -145,12 +158,14 @@ def record(runs, out, corners, commands, date):
 
     out = Path(out)
     source = f"the runs in {runs}"
-    header = ["current_pa"] + [f"{name}_{corner}" for corner in corners for name in ("output_mv", "deviation_pct")]
-    columns = [sweeps[corners[0]][0] * 1e12]
+    header = ["current_pa"] + [f"{name}_{corner}" for corner in corners
+                               for name in ("model_mv", "model_deviation_pct", "transistor_deviation_pct")]
+    columns = [np.array(TRANSISTOR_CURRENTS) * 1e12]
     for corner in corners:
-        columns += [sweeps[corner][1] * 1e3, sweeps[corner][2]]
+        columns += [points[corner][0] * 1e3, points[corner][1], transistors[corner][0]]
     write_csv(out / "model_linearity.csv", header, columns, source)
-    plot_linearity(out / "model_linearity.png", sweeps, transistors)
+    plot_linearity(out / "model_linearity.png", sweeps, {corner: points[corner][1] for corner in corners},
+                   {corner: transistors[corner][0] for corner in corners})
     header = ["rate_ksps"] + [f"{name}_{corner}" for corner in corners for name in ("channel_pa", "tia_pa")]
     columns = [RATES / 1e3]
     for corner in corners:
@@ -174,18 +189,20 @@ def record(runs, out, corners, commands, date):
                      f"{agreement[corner]['error_pct']:.3f}"] for corner in corners])
 
     lines += ["Linearity", "---------", "",
-              f"The model was swept over {SWEEP_POINTS} currents from -500 to +500 pA at n = 1 and read as the CDS "
-              "reader does. The deviation is taken from the least-squares line, as a share of 500 pA. The "
-              "transistor column is the linearity bench's five frames (model_linearity.csv holds the sweep).", ""]
-    lines += table(["Corner", "Model, 101 points (%)", "Transistors, 5 frames (%)"],
-                   [[corner, f"{np.max(np.abs(sweeps[corner][2])):.4f}", f"{np.max(np.abs(transistors[corner])):.4f}"]
-                    for corner in corners])
+              "The model is read at the linearity bench's five currents (-500, -250, 0, 250 and 500 pA at n = 1) "
+              "as the CDS reader reads a frame, and both columns are the bench's nonlinearity: the largest "
+              "deviation from the least-squares line through the five points, as a share of 500 pA "
+              "(model_linearity.csv holds each point). The plot also shows the model over "
+              f"{SWEEP_POINTS} currents, each against its own line, for its shape only.", ""]
+    lines += table(["Corner", "Model, 5 currents (%)", "Transistors, 5 frames (%)"],
+                   [[corner, f"{points[corner][2]:.4f}", f"{transistors[corner][1]:.4f}"] for corner in corners])
     lines += [".. image:: model_linearity.png", ""]
 
     lines += ["Noise against the .noise estimate", "---------------------------------", "",
               "Both columns are at n = 10 and 10 kS/s in pA rms. The model's window term is Kim et al.'s "
-              "equation 11 on the sensor's admittance over 5 kHz, and is part of the sampled term, so the "
-              "model's total adds the sampled, post-amplifier, vref and two held-sample terms. The estimate "
+              "equation 11 on the admittance at in (the sensor's with the core's and the wire's capacitance "
+              "beside C_S) over 5 kHz, and is part of the sampled term, so the model's total adds the sampled, "
+              "post-amplifier, vref, two held-sample and leakage shot terms. The estimate "
               "is the noise bench's noise_pa, with its integration phase and one held sample beside it.", ""]
     rows = []
     for corner in corners:
@@ -194,14 +211,15 @@ def record(runs, out, corners, commands, date):
         rows.append([corner] + [f"{model_parts[key] * 1e12:.4f}" for key in NOISE_PARTS + ("total",)]
                     + [f"{estimate[key]:.4f}" for key in ESTIMATE_FIGURES]
                     + [f"{model_parts['total'] * 1e12 / estimate['noise_pa']:.2f}", f"{name} ({share:.0%})"])
-    lines += table(["Corner", "Window", "Sampled", "Post-amplifier", "vref", "One sample", "Model total",
+    lines += table(["Corner", "Window", "Sampled", "Post-amplifier", "vref", "One sample", "Leakage shot", "Model total",
                     ".noise integration", ".noise one sample", ".noise total", "Model / .noise", "Dominant term"],
                    rows)
 
     lines += ["Noise against sample rate", "-------------------------", "",
               "The channel runs at n = 10 with dt at 80% of the frame. The TIA has R_F = 25 Mohm, the same "
               "amplifier noise (ota_fc's in the integration loop) and the same sensor, over a band of half the "
-              "sample rate from 1 Hz. Figures are in pA rms (model_noise_rate.csv holds every rate).", ""]
+              "sample rate from 1 Hz, with the core's and the wire's capacitance at its input. Figures are in "
+              "pA rms (model_noise_rate.csv holds every rate).", ""]
     rows = []
     for rate in TABLE_RATES:
         index = int(np.argmin(np.abs(RATES - rate)))

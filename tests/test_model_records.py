@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from deltacharge import model_bench, model_records
+from deltacharge import model, model_bench, model_records
 from test_model import ideal_channel
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -40,21 +40,34 @@ def test_kinked_hold_error_gives_its_bow():
     assert deviations[50] < 0 < deviations[0]
 
 
+def test_kinked_hold_error_at_the_bench_currents():
+    # The same kink adds |rise|/300 to each output: 0.2, 0.1, 0, 0.1 and 0.2 V over 300 at the
+    # five currents. The line takes their mean, 0.12/300, so the middle sits 0.12/300 V below it,
+    # 0.2% of the 0.2 V full scale, where 101 points give 0.168%.
+    kinked = channel(hold_levels=(0.2, 0.5, 0.8), hold_errors=(1e-3, 0.0, 1e-3))
+    outputs, deviations, nonlinearity = model_records.model_linearity(kinked)
+    assert outputs[-1] == pytest.approx(0.2 + 0.2 / 300, rel=1e-6)
+    assert outputs[0] == pytest.approx(-0.2 + 0.2 / 300, rel=1e-6)
+    assert deviations == pytest.approx([0.4 / 3, -0.1 / 3, -0.2, -0.1 / 3, 0.4 / 3], abs=1e-5)
+    assert nonlinearity == pytest.approx(0.2, rel=1e-4)
+
+
 def test_transistor_frames_read():
     # the middle frame reads 0.5 pA high, so the line rises 0.1 pA and the middle sits 0.4 pA above it
-    deviations = model_records.transistor_deviation(CASES / "linearity_frames.csv")
+    deviations, nonlinearity = model_records.transistor_linearity(CASES / "linearity_frames.csv")
     assert deviations == pytest.approx([-0.02, -0.02, 0.08, -0.02, -0.02], abs=1e-6)
+    assert nonlinearity == pytest.approx(0.08, abs=1e-6)
 
 
 def test_short_transistor_record_refused():
     with pytest.raises(ValueError, match="4 frames"):
-        model_records.transistor_deviation(CASES / "linearity_short.csv")
+        model_records.transistor_linearity(CASES / "linearity_short.csv")
 
 
 @pytest.mark.parametrize("first, second, name", [(0.2, 0.1, "sampled"), (0.1, 0.2, "post")])
 def test_dominant_term_in_both_orders(first, second, name):
-    parts = {"window": 0.01, "sampled": first, "post": second, "vref": 0.01, "sample": 0.02}
-    parts["total"] = np.sqrt(first**2 + second**2 + 0.01**2 + 2 * 0.02**2)
+    parts = {"window": 0.01, "sampled": first, "post": second, "vref": 0.01, "sample": 0.02, "shot": 0.005}
+    parts["total"] = np.sqrt(first**2 + second**2 + 0.01**2 + 2 * 0.02**2 + 0.005**2)
     found, share = model_records.dominant(parts)
     assert found == name
     assert share == pytest.approx(0.2**2 / parts["total"] ** 2)
@@ -65,6 +78,18 @@ def test_noise_against_rate_rises():
     assert capacitive[1] > 5 * capacitive[0]
     # the TIA's 4kT/R_F floor alone over 5 kHz is 25.75 fA/rtHz * sqrt(5 kHz - 1 Hz) = 1.82 pA
     assert resistive[1] == pytest.approx(1.82e-12, rel=0.01)
+
+
+def test_tia_counts_the_core_and_wire_as_c_s():
+    noisy = model.Noise(1e-14, 0.0)
+    sensor = model.Sensor(r_m=1e30, c_m=0.0, r_s=0.0, c_s=20e-12)
+    on_sensor = channel(core_noise=noisy, c_core=0.0, c_wire=0.0, sensor=sensor)
+    on_core = channel(core_noise=noisy, c_core=15e-12, c_wire=5e-12)
+    rates = np.array([10e3])
+    assert model_records.noise_against_rate(on_core, rates)[1] == pytest.approx(
+        model_records.noise_against_rate(on_sensor, rates)[1], rel=1e-9)
+    assert model_records.noise_against_rate(channel(core_noise=noisy), rates)[1] < 0.9 * (
+        model_records.noise_against_rate(on_core, rates)[1])
 
 
 def write_runs(folder, corner="tt", post_log="noise_post_tt.log"):
@@ -91,12 +116,16 @@ def test_record_written(tmp_path):
     assert text.startswith(".. Written by python3 -m deltacharge.model_records")
     assert "the integrator core's extraction" in text
     assert "0.1792" in text and "0.086" in text
+    assert "Model, 5 currents (%)" in text and "Leakage shot" in text
+    # the transistor frames' nonlinearity, judged as the linearity bench judges it
+    assert "     - 0.0800" in text
     for name in ("model_linearity.csv", "model_linearity.png", "model_noise_rate.csv", "model_noise_rate.png"):
         assert (out / name).stat().st_size > 0
     lines = (out / "model_linearity.csv").read_text().splitlines()
     assert lines[0].startswith("# Written by")
-    assert lines[1] == "current_pa,output_mv_tt,deviation_pct_tt"
-    assert len(lines) == 2 + 101
+    assert lines[1] == "current_pa,model_mv_tt,model_deviation_pct_tt,transistor_deviation_pct_tt"
+    assert len(lines) == 2 + 5
+    assert lines[2].startswith("-500,")
 
 
 def test_record_refuses_a_missing_run(tmp_path):
