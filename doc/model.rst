@@ -4,9 +4,9 @@ Channel model
 The channel model predicts the CDS output of the channel for a cell current and
 the noise that the channel adds, from parameters that block simulations measure
 at one corner. It lives in ``deltacharge/model.py``. You use it where a
-transistor run would take too long, as in the 101-point linearity sweep and the
-noise against sample rate of the model records, and you can use its noise
-equations on another amplifier from the command line.
+transistor run would take too long, as in the noise against sample rate of the
+model records, and you can use its noise equations on another amplifier from the
+command line.
 
 The model bench (``model`` in ``signoff/headstage.toml``) runs the block
 simulations at a corner, feeds their results to the model and compares the
@@ -29,14 +29,22 @@ keeps, and which changes the result by R_S/R_M (1e-5).
 I_leak is taken on the line through the leakage at vint 0.2 V either side of
 vcmd, at vint's mean offset over the window.
 
-The post-amplifier multiplies the step by its gain n, and each held sample
-adds an error e_H that depends on its level, so::
+The post-amplifier multiplies the step by its gain n, each held sample adds an
+error e_H that depends on its level, and the two S/H paths may differ by an
+offset V_HO (the V_f path less the V_i path), so::
 
-   V_f - V_i = n dV_int + e_H(V_f) - e_H(V_i)
+   V_f - V_i = n dV_int + e_H(V_f) - e_H(V_i) + V_HO
 
 e_H is interpolated between nine levels from 0.2 to 0.8 V. V_i is taken 5 us
 after the post-amplifier's release, so its level is vref plus a sixteenth of the
 output step.
+
+V_HO is the parameter ``hold_offset`` and defaults to 0 V, because the
+schematic's two buffers are identical and carry no mismatch. The model bench
+does not measure it. To see what a given offset costs, refer it to the input
+with ``model.offset_current`` or the command line's ``--hold-offset``: the
+reader turns V_HO into (C_F/n) V_HO/dt, which is 2.5 pA per millivolt at n = 1
+and 0.25 pA at n = 10.
 
 The CDS reader recovers I = (C_F/n)(V_f - V_i)/dt with the nominal C_F of
 200 fF, so the current that it reports at a corner differs from the cell current
@@ -56,10 +64,12 @@ or C_F/(n dt) at vpost.
    * - Term
      - What reaches V_f - V_i
    * - Window
-     - The current e_M Y_M that ota_fc's noise drives through the sensor,
+     - The current e_M Y that ota_fc's noise drives into the admittance at in,
        averaged over dt, as in equation 11 of Kim et al., "Performance
        Comparison of Low Current Measurement Systems for Biomedical
-       Applications" (Section II.C), over half the sample rate
+       Applications" (Section II.C), over half the sample rate. Y is the
+       sensor's Y_M with C_amp, the core's and the wire's capacitance, beside
+       C_S
    * - Sampled
      - ota_fc's noise at vint, e_M (1 + C_in/C_F), through the integrator's
        closed-loop pole (its unity-gain frequency times C_F/(C_F + C_in)) and the
@@ -72,22 +82,29 @@ or C_F/(n dt) at vpost.
    * - Held sample
      - kT/C_H of the sampling gate and the buffer's noise through one pole,
        once in V_i and once in V_f
+   * - Leakage shot
+     - The one-sided density 2qI of the leakage through the window, which
+       gives sqrt(qI/dt)
 
 The sampled term is equation 11 with the whole admittance at in, C_F included,
 in place of the sensor's and with the chain's bandwidth in place of half the
-sample rate. Since C_in holds C_S and C_M, the window term's capacitive part is
-already inside the sampled term, and the total does not add the window term
-again. Equation 11 on
-its own gives about 0.02 pA here, because it leaves out the sampled voltage,
-which dominates.
+sample rate. Since C_in holds C_S, C_M and C_amp, the window term's capacitive
+part is already inside the sampled term, and the total does not add the window
+term again. Equation 11 on its own gives a few hundredths of a picoampere here,
+because it leaves out the sampled voltage, which dominates.
+
+The shot term takes I as the larger magnitude of the two measured leakage
+currents. These are net currents into in, so where two opposite junction
+currents cancel, the shot noise on the die is larger than the model's.
 
 For the resistive-feedback TIA the model gives::
 
    S_I = (e_M^2 + e_R^2)/R_F^2 + e_M^2 Y_M (Y_M + 2/R_F),   e_R^2 = 4kT R_F
 
-with Y_M from equation 1 of Kim et al. Because Y_M is complex, the amplifier's
-part is evaluated as ``e_M^2 |1 + Y_M R_F|^2 / R_F^2``, which is their equation 3
-over R_F^2 and equals equation 5 when Y_M is real. The rms figure integrates S_I
+with Y_M from equation 1 of Kim et al. and C_amp beside C_S, as in the window
+term. Because Y_M is complex, the amplifier's part is evaluated as
+``e_M^2 |1 + Y_M R_F|^2 / R_F^2``, which is their equation 3 over R_F^2 and
+equals equation 5 when Y_M is real. The rms figure integrates S_I
 from 1 Hz to half the sample rate.
 
 Parameters
@@ -166,8 +183,11 @@ Run the bench at one corner from the project's root::
 
 It prints each parameter as it is measured, the vint step and post-amplifier
 gain of the model beside the transistors', the model's noise terms at n = 10 and
-10 kS/s (noise_model_*_pa), and error_pct, the difference of the two CDS outputs
-as a share of the transistors'. A failed simulation, a missing or unreadable
+10 kS/s (noise_model_*_pa, the shot term as noise_model_shot_pa), and error_pct,
+the difference of the two CDS outputs as a share of the transistors'. The row
+model_agreement holds error_pct to 2%. A unit test feeds the bench a transistor
+frame 3% away from the model (2.91% and 3.09%, above the row) and checks that
+the bench prints that figure. A failed simulation, a missing or unreadable
 output or a noise fit that misses its spectrum by more than 25% stops the bench
 with an error. One corner takes about two minutes, most of it in the frame.
 
@@ -197,7 +217,8 @@ and flicker coefficients, e_M^2 = C_TN + C_FN/f. Every other value has a default
      - Sensor
    * - ``--c-amp``
      - 0
-     - Amplifier and wiring capacitance at the input (F)
+     - Amplifier and wiring capacitance at the input, beside C_S in every
+       term (F)
    * - ``--c-f``
      - 200 fF
      - Integrator feedback capacitance
@@ -213,6 +234,10 @@ and flicker coefficients, e_M^2 = C_TN + C_FN/f. Every other value has a default
    * - ``--temperature``
      - 27 C
      - Temperature of R_F
+   * - ``--hold-offset``
+     - 0
+     - S/H offset (V), printed as the input current that it makes at n = 1
+       and n = 10
 
 A missing, negative or unreadable value stops the command with an error. With
 the op-amp coefficients that Kim et al. measured (Section II.B)::
@@ -234,22 +259,30 @@ integrator core's extraction and the other blocks' schematics, the model's CDS
 output for 100 pA at n = 1 was 0.086%, 0.049% and 0.063% from the transistors'
 at tt, ss_cold and ff_hot. Its noise at n = 10 and 10 kS/s was 0.171, 0.162 and
 0.203 pA against the noise bench's .noise estimates of 0.179, 0.150 and
-0.239 pA, or 0.95, 1.08 and 0.85 times the estimate. At every corner the
-sampled voltage term carries most of the model's noise power (64 to 73%), and
-the window term of equation 11 is 0.02 pA. The model adds its terms as
-independent, while bias_gen's noise reaches both the core and the
-post-amplifier, and the shortfall at ff_hot, where that noise is largest, was
-not separated further.
+0.239 pA. At every corner the sampled voltage term carries most of the model's
+noise power (64 to 73%). The model's totals are 0.95, 1.08 and 0.85 times the
+estimates, but the two stand on different bases. The estimate refers its output
+noise to the input with the nominal C_F and n, and the model with the corner's
+own, so the ratios are not a measure of the model's error.
+
+The records of those runs come from an earlier form of the model, which took the
+window term on the sensor's Y_M alone, had no shot term and judged the model's
+linearity over 101 points, and they have not been rerun. The tt parameters
+of those runs are kept as a test case, and the present model gives with them a
+window term of 0.033 pA (0.019 pA in the record), a shot term of 0.0024 pA for the
+measured leakage of 2.8 fA, an unchanged total of 0.171 pA, and an unchanged CDS
+output of 38.916 mV. ss_cold and ff_hot were not recomputed.
 
 The vint step and the post-amplifier gain of the model match the frame's to
 0.01% at every corner, and the held samples account for the rest. At tt the
 model's held-sample term adds 0.068 mV to the 100 pA frame, where the frame
-itself shows 0.035 mV, and that difference is the whole 0.086%. The same term is
-the model's only nonlinear one, and its nonlinearity over 101 points is 0.014%,
-0.010% and 0.057% against the linearity bench's 0.010%, 0.003% and 0.037% from
-five frames. e_H is measured with the S/H driven from a 1 kohm source rather
-than from the post-amplifier's output, and which of the two sets its slope was
-not separated.
+itself shows 0.035 mV, and that difference is the whole 0.086%. The held-sample
+error is the model's only nonlinear term. Read at the linearity bench's five
+currents with the tt parameters above, the model's nonlinearity is 0.0085%,
+against 0.010% from the bench's five frames at tt in the same runs. e_H is
+measured with the S/H driven from a 1 kohm source rather than from the
+post-amplifier's output, and whether that changes its slope has not been
+tested.
 
 Records
 -------
@@ -257,8 +290,10 @@ Records
 ``make model-records`` runs the model bench, the noise bench and the linearity
 bench at tt, ss_cold and ff_hot, then writes ``doc/model_records.rst`` with
 ``deltacharge.model_records``. The record holds the agreement at 100 pA, the
-model's linearity over 101 points beside the linearity bench's five frames
-(``model_linearity.csv`` and ``.png``), the model's noise terms beside the
+model's nonlinearity at the linearity bench's five currents beside the bench's
+own, judged the same way (``model_linearity.csv`` holds each point, and
+``model_linearity.png`` also draws the model over 101 currents for its shape),
+the model's noise terms with the leakage's shot term beside the
 .noise estimate with the dominant term, and the noise of the channel and of the
 25 Mohm TIA from 1 to 20 kS/s (``model_noise_rate.csv`` and ``.png``). Every
 figure there says which run made it.
