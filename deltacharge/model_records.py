@@ -211,9 +211,9 @@ def record(runs, out, corners, commands, date):
         rows.append([corner] + [f"{model_parts[key] * 1e12:.4f}" for key in NOISE_PARTS + ("total",)]
                     + [f"{estimate[key]:.4f}" for key in ESTIMATE_FIGURES]
                     + [f"{model_parts['total'] * 1e12 / estimate['noise_pa']:.2f}", f"{name} ({share:.0%})"])
-    lines += table(["Corner", "Window", "Sampled", "Post-amplifier", "vref", "One sample", "Leakage shot", "Model total",
-                    ".noise integration", ".noise one sample", ".noise total", "Model / .noise", "Dominant term"],
-                   rows)
+    lines += table(["Corner", "Window", "Sampled", "Post-amplifier", "vref", "One sample", "Leakage shot",
+                    "Model total", ".noise integration", ".noise one sample", ".noise total", "Model / .noise",
+                    "Dominant term"], rows)
 
     lines += ["Noise against sample rate", "-------------------------", "",
               "The channel runs at n = 10 with dt at 80% of the frame. The TIA has R_F = 25 Mohm, the same "
