@@ -128,9 +128,10 @@ def build():
     top.via("met1", "met2", (right - RING_WIDTH, floor - 0.25, right, floor + 0.25))
     top.pin("vss", "met1", (left, bottom, right, bottom + RING_WIDTH))
 
-    # Switch nets that the benches probe
+    # Switch nets that the benches probe, and the pair's well
     for net in ("series_n", "hold_n", "mid"):
         top.label(LABELS[net], "met3", switch_ports[net])
+    top.label("xota/tail", "met1", ota_ports["tail"])
     return top
 
 

@@ -235,8 +235,25 @@ def draw_sinks(top, devices):
         top.via("met1", "met2", box(line, y, 0.5, 0.32))
 
     # Substrate taps in the gap and under the lower row, for latch-up
-    top.tap("p", (SINK_X[0] - 8.5, -46.8, SINK_X[1] + 8.5, -46.3), metal=False)
-    top.tap("p", (CASCODE_X[0] - 2.2, -57.75, CASCODE_X[3] + 2.2, -57.25), metal=False)
+    # The gap tap carries no metal under the source jogs, where li alone joins its two halves.
+    gap = (SINK_X[0] - 8.5, -46.8, SINK_X[1] + 8.5, -46.3)
+    top.tap("p", gap, metal=False)
+    for piece in ((gap[0], gap[1], 9.4, gap[3]), (13.6, gap[1], gap[2], gap[3])):
+        top.rect("met1", piece)
+        top.cuts("mcon", piece, 0.17, 0.19, 0.1)
+    top.tap("p", (CASCODE_X[0] - 2.2, -57.75, CASCODE_X[3] + 2.2, -57.25))
+
+    # Gap tap down to the row tap past the sinks' right end, the row tap to the vss spine on met3
+    # The sources' met2 lines run over the gap tap's whole left half, so no via can land there.
+    top.rect("met1", (gap[2], gap[1], 29.85, gap[3]))
+    top.rect("met1", (CASCODE_X[3] + 2.2, -57.75, 29.85, -57.25))
+    for y in (-46.55, -57.5):
+        top.via("met1", "met2", box(29.6, y, 0.5, 0.5))
+    top.vwire("met2", 29.6, -57.5, -46.55, 0.5)
+    x, y = CASCODE_X[0] - 1.8, -57.5
+    top.via("met1", "met3", box(x, y, 0.5, 0.5))
+    top.hwire("met3", VSS_X - 0.25, x + 0.25, y, 0.5)
+    top.via("met1", "met3", box(VSS_X, y, 0.5, 0.5))
     return ports
 
 
@@ -424,7 +441,8 @@ def draw_bias(top, devices):
     x = (drain[0] + drain[2]) / 2
     top.vwire("met2", x, drain[1], y_n - 0.13, 0.5)
     top.via("met1", "met2", box(x, y_n, 0.5, 0.26))
-    top.tap("p", (REPLICA_SINK_X - 4.5, -108.9, CASCODE_BIAS_X + 1.4, -108.4), metal=False)
+    top.tap("p", (REPLICA_SINK_X - 4.5, -108.9, CASCODE_BIAS_X + 1.4, -108.4))
+    top.hwire("met1", VSS_X, REPLICA_SINK_X - 4.0, -108.65, 0.5)
 
     # Reference drain: sink_ref's drain to the cascode's joined sources
     drain = references["sink_ref"]["drain"]
@@ -549,7 +567,7 @@ def build():
     draw_bus(top, ports)
 
     # vss spine at the left edge, tied to the substrate
-    top.vwire("met1", VSS_X, VSS_Y - 0.2, -66.35, 0.5)
+    top.vwire("met1", VSS_X, VSS_Y - 0.2, -57.25, 0.5)
     top.via("met1", "met2", box(VSS_X, VSS_Y, 0.5, 0.32))
     top.tap("p", (VSS_X - 0.25, -110.0, VSS_X + 0.25, -75.0))
     return top, ports
