@@ -32,6 +32,16 @@ def read_flat(gds):
     return layout, top
 
 
+def layer_index(layout, top, layer):
+    """Layer index for connectivity; met3 leaves out the MIM's top plate, which via3 lands on."""
+    if tuple(layer) != (70, 20):
+        return layout.layer(*layer)
+    index = layout.layer(1070, 0)
+    if top.shapes(index).is_empty():
+        top.shapes(index).insert(region(layout, top, (70, 20)) - region(layout, top, (89, 44)))
+    return index
+
+
 def region(layout, top, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -43,8 +53,8 @@ def tap_nets(layout, top):
     """Each merged tap region with the labels of the net that it reaches through metal."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
-    for (number, datatype), name in STACK:
-        layers[name] = l2n.make_layer(layout.layer(number, datatype), name)
+    for layer, name in STACK:
+        layers[name] = l2n.make_layer(layer_index(layout, top, layer), name)
     for (number, datatype), metal in LABELS.items():
         text = l2n.make_text_layer(layout.layer(number, datatype), f"{metal}_label")
         l2n.connect(layers[metal], text)
