@@ -458,3 +458,52 @@ Length of the channel's sign-off
    the whole run (169 min over 8 cores) allows about 21 minutes. make signoff
    now runs the channel's sign-off with 16 jobs, so every long bench starts at
    once and the runs share the cores.
+
+Integrator core layout, wells on mid
+------------------------------------
+
+T-switch wells behind the schematic
+   Once the inner gate's bodies moved to mid in the cell file, LVS of the core
+   failed (`signoff extract signoff/integrator_core.toml integrator_core`):
+   the layout still put the inner PMOS in an n-well ring at vdd and the inner
+   NMOS on the substrate. The inner PMOS now has an n-well of its own whose
+   ring is on the mid track, and the inner NMOS sits in an isolated p-well
+   (p-tap ring on mid) over a deep n-well whose n-well band and ring are at
+   vdd. The core then matched and `signoff run signoff/integrator_core.toml`
+   gave SIGNOFF PASS.
+
+Isolated p-well ring spacing
+   The first p-tap ring sat 0.5 um from the NMOS devices' outlines, which left
+   0.125 um of met1 between the ring and the first device's gate landing
+   (m1.2 in the kit's deck, met1.2 in Magic's). The ring now sits 0.6 um away,
+   which still keeps the p-well under the devices joined to the ring's.
+
+Taps without metal
+   Three of the OTA's substrate taps were li islands, which Magic's latch-up
+   rule counts although they tie nothing. The tap check of layout/taps.py
+   found them on that drawing, with the pair's well tap, whose tail net had no
+   label. Every tap now carries met1 and a strap to the vss spine, and the
+   pair's strap is labelled xota/tail. The first strap of the sinks' gap tap
+   went up to met3 through a via stack at its left end, whose met2 landing
+   shorted both sinks' source lines to vss (LVS lost the two degeneration
+   resistors). That tap now reaches the cascode row tap on met2 past the sinks'
+   right end, where no source line runs.
+
+Connectivity through a MIM
+   The first connectivity scripts joined in and vint, and vint and vss,
+   because the via3 over a MIM's top plate was taken to join met3 to met4.
+   The scripts now leave the capm area out of met3, so a top plate's via
+   reaches only its met4.
+
+C_F's top-plate contact and the coupling to vint
+   The extraction of this drawing puts 4.38 fF between in and vint beside C_F
+   (Cw9 in build/extracted/integrator_core.spice), most of it Magic counting
+   the met4 over C_F's top plate as coupling to the bottom plate. The three-
+   frame bench read 2.2154% at tt on the extracted core (`signoff sim
+   signoff/headstage.toml frames --corner tt`), and 0.0770% when that
+   capacitor was removed from a scratch copy of the run's cells.spice and the
+   deck was run by hand with ngspice, so the whole 4.38 fF moves
+   function_typical by about 2.1 points. The top-plate contact (the
+   generator's ccov of 20) is sized to carry the plate's charge and to keep
+   the via3 field within the kit's rules, not to shrink this figure. A fuller
+   contact is equally valid on silicon. The cut only shrinks an extraction term.

@@ -26,9 +26,83 @@ gates to the T-switch's inner gates. C_F (9.85 by 9.85 um) sits under that
 track between the pair and the T-switch, with its top plate raised to the
 track on met4 and its bottom plate joined to vint. The T-switch is one row of
 devices under a channel of met3 tracks, with its in devices at the end next to
-C_F and its delay resistors and capacitors beyond the row. Its two groups of
-PMOS each have an n-well ring at vdd. The four load units
+C_F and its delay resistors and capacitors beyond the row. The four load units
 are at the far right, and a p-tap ring at vss surrounds the whole core.
+
+Wells and taps
+--------------
+
+The T-switch's inner gate sits in wells on mid, so that every junction on in
+sees only in - mid. The row holds four well groups, left to right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Well
+     - Tie
+   * - xdummy_p, xinner_p
+     - n-well of their own
+     - n-tap ring, contacted to met1, on the mid track
+   * - xdummy_n, xinner_n
+     - isolated p-well over a deep n-well
+     - p-tap ring on mid; the deep n-well's n-well band and its n-tap ring at vdd
+   * - outer, hold and logic NMOS
+     - substrate
+     - p-tap rail at vss under the row
+   * - logic PMOS, xhold_gp, xouter_p
+     - n-well
+     - n-tap ring at vdd
+
+The deep n-well reaches 1.1 um past the n-well hole on every side, and the
+n-well band over its edge reaches 0.45 um beyond it, which meets the kit's
+1.03 um and 0.4 um (nwell.5a, nwell.6). The inner PMOS's n-well on mid sits
+4.6 um from the deep n-well, past the 4.5 um of nwell.7. The p-tap ring sits
+0.6 um from the NMOS devices, so that Magic's p-well under them and under the
+ring is one region. The wells add no diffusion to in, which holds exactly
+the schematic's junctions (see below).
+
+Every tap is contacted to met1 and reaches a supply or a well's bias net
+through metal. The OTA's three substrate taps (in the sinks' gap, under the
+NMOS cascodes and beside the reference branches) are strapped to the vss
+spine at the left, the gap tap through the cascode row tap on met2 at the
+sinks' right end, because the sinks' source lines cover its left half. The
+pair's well is tied to tail, which is labelled xota/tail in the top cell.
+
+layout/taps.py checks this by KLayout connectivity on the flattened GDS, and
+tests/test_taps.py runs it on build/gds/integrator_core.gds (a missing GDS
+fails). A tap region passes if it reaches, through li and the metals, a net
+labelled vdd or vss, or one of the well bias nets xreset/mid and xota/tail,
+and a substrate tap must reach vss. Every n-well and every isolated p-well
+must hold a passing tap. On the GDS that this commit builds it finds 12 tap
+regions and 6 wells, and every one passes.
+
+The same check on the GDS of the earlier drawing fails, as it must
+(`python3 -m layout.taps build/gds/integrator_core.gds` in a clone built at
+that drawing, and tests/test_taps.py run there):
+
+.. code-block:: text
+
+   taps: 10 tap regions, 6 tied through metal
+   taps: 4 wells checked
+   taps: FAIL tap at (11.25, -108.65): reaches no labelled net through metal
+   taps: FAIL tap at (11.64, -57.50): reaches no labelled net through metal
+   taps: FAIL tap at (11.64, -46.55): reaches no labelled net through metal
+   taps: FAIL tap at (11.64, -8.78): reaches no labelled net through metal
+   taps: FAIL n-well at (11.64, -13.62): holds no tap tied through metal
+
+The first three are the OTA's li islands. The fourth is the pair's well tap,
+whose tail net carried no label in that drawing.
+
+Junctions on in
+---------------
+
+layout/junctions.py prints the drawn n+ and p+ source and drain diffusion on
+a labelled net. On in it gives 1.74 um2 and 13.74 um of n+ and 2.61 um2 and
+19.74 um of p+, exactly the schematic's. Magic's extraction gives each
+charge-injection dummy the whole net's area on one terminal beside its own,
+so the extracted netlist carries 3.045 um2 of n+ and 4.5675 um2 of p+ on in
+(`signoff extract signoff/integrator_core.toml integrator_core`).
 
 Departures from the floorplan
 -----------------------------
@@ -41,7 +115,7 @@ The in net is not alone over its whole length. Inside the pair, its legs to
 the lower row's end units run 1.2 um from the vcmd legs and cross the vcmd
 track twice (met3 over met2), and near the T-switch the in track passes 1.2 um
 above the switch's first tracks (series_n, series_p and mid) for about 6 um.
-The extraction puts 61 fF on in in all, of which 4.3 fF is to vint.
+The extraction puts 4.38 fF between in and vint.
 
 C_F's top plate is contacted over a fifth of its area (the generator's ccov of
 20). With full contact, Magic's extraction counts the met4 over the plate as
@@ -122,13 +196,17 @@ the GDS that this commit builds.
      - match
      - the same run
    * - Area
-     - 30595 um2 (153.6 by 199.2 um)
+     - 32288 um2 (162.1 by 199.2 um)
      - the same run
    * - core_pm, at least 55 deg
-     - 62.5 (tt), 66.6 (ss_cold), 57.6 (ff_hot)
-     - `signoff sim signoff/integrator_core.toml core_loop --corner NAME`
+     - 62.6 (tt), 67.2 (ss_cold), 57.8 (ff_hot)
+     - `signoff run signoff/integrator_core.toml`, which gave SIGNOFF PASS
+   * - Taps and wells tied through metal
+     - 12 of 12 tap regions, 6 of 6 wells
+     - `python3 -m pytest -q tests/test_taps.py`
 
-The same bench on the schematic (`--schematic`) gives 63.7, 67.6 and 58.8 deg.
+The same bench on the schematic (`--schematic`) gave 63.7, 67.6 and 58.8 deg
+before the wells moved to mid; it was not run again.
 
 Equivalent descriptions
 -----------------------

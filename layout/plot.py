@@ -11,6 +11,7 @@ from matplotlib.collections import PolyCollection  # noqa: E402
 
 # Layers shown, bottom first, with their colours
 SHOWN = [
+    ((64, 18), "dnwell", "#c0a0a0"),
     ((64, 20), "nwell", "#d8d0a0"),
     ((65, 20), "diff", "#7fbf7f"),
     ((65, 44), "tap", "#4f8f4f"),
