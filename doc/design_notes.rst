@@ -503,7 +503,8 @@ C_F's top-plate contact and the coupling to vint
    signoff/headstage.toml frames --corner tt`), and 0.0770% when that
    capacitor was removed from a scratch copy of the run's cells.spice and the
    deck was run by hand with ngspice, so the whole 4.38 fF moves
-   function_typical by about 2.1 points. The top-plate contact (the
-   generator's ccov of 20) is sized to carry the plate's charge and to keep
-   the via3 field within the kit's rules, not to shrink this figure. A fuller
-   contact is equally valid on silicon. The cut only shrinks an extraction term.
+   function_typical by about 2.1 points. The plate carries at most a few nA,
+   so the current sets no size on its contact. The contact covers a fifth of
+   the plate (the generator's ccov of 20) only to shrink this extraction term,
+   which a fuller contact would raise to about 9 fF without any change on
+   silicon.
