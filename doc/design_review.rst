@@ -262,6 +262,146 @@ Found when the first landing was read:
        the corners").
      - explained.
 
+Third round: the landed channel, its drawn core and its model
+--------------------------------------------------------------
+
+The landed channel, its drawn core and its model were read again as at a design
+review, and the plan that answers them was read once more against the circuit
+and the kit's model files. That gave the cases T1 to T9 in the landed channel and
+U1 to U5 in the plan. The table gives the test or run that now covers each case
+and its status. Runs named ``signoff sim`` simulate the integrator core as its
+extraction unless the text says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - T1
+     - The leakage into in was two opposite junction currents cancelling
+       (about 3 pA each at ff_hot), and the kit gives junction saturation
+       currents no corner spread.
+     - high
+     - The inner gate's PMOS in an n-well of its own and its NMOS in an
+       isolated p-well over a deep n-well at vdd, both wells on mid.
+     - leakage bench with in at vcmd and 4 mV either side, printing each
+       polarity and spread_pa, under the row leakage_spread (at most 2 pA,
+       ff_hot). Met: spread_pa 1.93 pA extracted, 0.88 pA with the drawn
+       junction areas. The aims of 0.5 pA (leak_pa) and 1 pA (spread_pa) at
+       ff_hot are missed on the extraction and listed in signoff/pending.
+       The deep n-well diode's earlier 2.4 uA is explained in the design
+       notes ("Deep n-well diode").
+   * - T2
+     - Magic gives each shorted dummy on in the whole net's junction area on
+       top of its own, so the extracted 1.05 pA was an artefact.
+     - high
+     - A 'tool:' row in signoff/pending with the drawn-area figure standing
+       in, the dummies kept, and the notes, R4 and the datasheet corrected.
+     - layout/junctions.py prints the drawn area on in, and the leakage bench
+       with --schematic gives the figure with the drawn areas. Open as
+       extraction_shared_junction in signoff/pending.
+   * - T3
+     - vref settled 2 ms after power-up while every bench started settled.
+     - high
+     - bias_gen bypasses its filter resistor while rst_n is low, and rst_n
+       stays low at least 200 us after the supply is up.
+     - powerup bench and row (within 1% at every corner): -0.0054, 0.0018
+       and -0.0011% at tt, ss_cold and ff_hot. A scratch copy without the
+       bypass read 296.9% at tt and fails the row (design notes, "Power-up
+       without the bypass").
+   * - T4
+     - The noise bench tied the bath to vcmd, so the command source's noise
+       cancelled.
+     - high
+     - The bath on its own node and vcmd from a stated source (20 nV/rtHz
+       white, 1/f corner at 1 kHz, 1 kohm), stated in the datasheet.
+     - noise bench under the noise rows, printing noise_cmd_pa and
+       noise_cmd2x_pa. Met at every corner.
+   * - T5
+     - Three of the OTA's substrate taps had no contact to metal.
+     - high
+     - Every tap contacted to metal and strapped to a supply.
+     - tests/test_taps.py (KLayout connectivity on the core's GDS), which
+       failed on the earlier drawing (recorded in the layout notes) and
+       passes on the new one.
+   * - T6
+     - The noise row referred the CDS noise through the nominal C_F and n.
+     - medium
+     - The noise bench measures the transfer from the cell current to vpost
+       in the same run and refers through it.
+     - noise bench, noise_pa beside noise_nominal_pa. Met. The model's
+       records still compare with the earlier basis until make
+       model-records is rerun (signoff/pending).
+   * - T7
+     - Supply rejection was never run.
+     - medium
+     - ota_post's pair body on its common source and C_H of 4 pF. The
+       buffers' bodies stay on vdd (case U2).
+     - supply bench and row supply_ripple (at most 1 pA at every corner).
+       Met: 0.83, 0.95 and 0.71 pA at tt, ss_cold and ff_hot before the
+       final drawing; the sign-off run's figures are in the datasheet.
+   * - T8
+     - At ff, 1.62 V, 85 C with the passives low and vcmd 0.75 V, vint
+       reaches the top of the output swing at -500 pA.
+     - medium
+     - The crossing ff_low_supply_vcmd_high joins the crossings.
+     - ``signoff sim crossings/crossings.toml linearity`` and ``ota_gain`` at
+       that crossing: 0.12% nonlinearity (at most 0.3%) and 68.9 and
+       62.6 dB of open-loop gain at the low and high ends of vint. No change
+       was needed.
+   * - T9
+     - The model left the amplifier's capacitance out of Y_M, compared 101
+       points with five, and three documents gave different figures.
+     - medium
+     - Y_M + s C_amp in the window and resistive terms, five currents, the
+       leakage's shot noise and the S/H offset in the model, and tables
+       written from the sign-off report.
+     - tests/test_model.py (C_S = x with C_amp = 0 equals C_S = 0 with
+       C_amp = x, shot noise and offset by hand, model_agreement failing at
+       3%), tests/test_results.py. The model's records wait for a rerun of
+       make model-records (signoff/pending).
+   * - U1
+     - Wells on one terminal of the post-amplifier's reset gate or of a
+       sample gate forward-bias a junction while the gate is open.
+     - high
+     - Those gates keep balanced standard wells and are judged by their
+       spread.
+     - gate_leakage bench at every corner: the reset gate's spread refers to
+       0.41 pA at ff_hot (schematic). Its conversion to a T-switch with a
+       driven midpoint is not built and is listed in signoff/pending.
+   * - U2
+     - Tying the S/H buffers' bodies to their common source repeats the
+       recorded loss of gain at a 0.24 V input.
+     - high
+     - The buffers' bodies stay on vdd; only ota_post's pair, whose inputs
+       sit at vref, takes its body on the common source.
+     - postamp_loop, buffer_loop, linearity and frames_n10 in the sign-off.
+   * - U3
+     - The added benches as first planned would take CI past 48 minutes.
+     - high
+     - Five currents in frames_n10, power-up against a second transient in
+       the same deck, supply rejection by .ac with one transient outside CI.
+     - The run-time notes (doc/run_time.rst) give each bench's CPU minutes
+       at each corner in the clean-clone run.
+   * - U4
+     - A supply transient at 10 kHz cannot fail, because the zero frame
+       removes a ripple at the frame rate.
+     - medium
+     - The worst current over frequency from .ac with the CDS weight, and a
+       transient at 6.25 kHz without the zero frame.
+     - supply bench (peak near 6.3 kHz and above); make supply-transient at
+       tt read -0.53 pA against 0.48 pA from the .ac figure at 6.25 kHz
+       (same extraction).
+   * - U5
+     - In the 1 pF range the y gate's deep n-well would couple vdd into in.
+     - medium
+     - The y gate's deep n-well on vcmd or none.
+     - Belongs to the 1 pF range, which is not built yet.
+
 Changes to the architecture
 ---------------------------
 
@@ -325,3 +465,19 @@ Changes to the architecture
        project's own, and every bench takes vcmd from the parameter vcmd_dc.
      - Cases S1 and S3, and the crossing runs at the ends of the vcmd range.
      - recovery and sample_offset rows, and make crossings.
+   * - The T-switch's inner gate sits in wells on mid: its PMOS in an n-well
+       of its own and its NMOS in an isolated p-well over a deep n-well at vdd.
+     - Case T1 above.
+     - leakage bench and the row leakage_spread.
+   * - bias_gen bypasses its vref filter while rst_n is low, and the channel's
+       rst_n must stay low at least 200 us after the supply is up.
+     - Case T3 above.
+     - powerup bench and row, and the scratch run without the bypass.
+   * - ota_post's input pair has its body on its common source, and C_H is
+       4 pF.
+     - Case T7: 3.2 pA of input-referred current for 10 mV of supply ripple.
+     - supply bench and row supply_ripple; postamp_loop and buffer_loop.
+   * - The noise bench's bath is on its own node and vcmd comes from a stated
+       command source.
+     - Case T4 above.
+     - noise bench under the noise rows.
