@@ -16,10 +16,13 @@ reset switch is a T-switch. Two transmission gates in series short C_F during
 reset, and while they are open a third gate holds their midpoint at vcmd. The
 gate next to the integration node then sees almost no voltage across it, and
 the leakage of the outer gate flows into the vcmd line rather than into C_F.
+That inner gate sits in wells of its own tied to the midpoint (its PMOS in an
+n-well, its NMOS in an isolated p-well over a deep n-well at vdd), so its
+junctions on in also see only the clamp offset.
 
 An inverting switched-capacitor post-amplifier (ota_post with C1 = 1 pF and
 C2 = 1 pF or 100 fF) applies the gain n of 1 or 10. Two sample-and-hold stages
-(a transmission gate, C_H = 1 pF and a two-stage Miller buffer, ota_miller)
+(a transmission gate, C_H = 4 pF and a two-stage Miller buffer, ota_miller)
 hold the output just after reset (V_i) and 80 us later (V_f). A beta
 multiplier (bias_gen) supplies every bias current and vref = 0.5 V, and a
 SystemVerilog sequencer, synthesised and routed on the kit's standard cells,
@@ -147,150 +150,35 @@ the second rising clock edge after it.
 Results
 -------
 
-Every figure below comes from the sign-off run ``signoff run
-signoff/headstage.toml`` of 2026-12-23, unless the text names another run. The
-model row comes from ``signoff sim signoff/headstage.toml model`` runs of the
-same day, on the same netlists. In
-every bench that holds the integrator core the core is simulated as its
-extraction, and the bias generator, post-amplifier, sample-and-holds and the
-wiring between blocks as schematics with estimated wire loads. The sequencer is
-simulated as the kit's transistor netlists of its routed cells. The Netlist
-column says "extracted" for such a run and "schematic" where no part of the
-core is in the bench. signoff prints "met on the schematic" for both, because
-not every block in them is extracted. A row given at one corner is specified at
-that corner only.
+The table below is written by ``make results`` (``python3 -m
+deltacharge.results``) from the report of the sign-off run ``signoff run
+signoff/headstage.toml`` and its per-corner values, so it always gives the
+figures of one run. In every bench that holds the integrator core the core is
+simulated as its extraction, and the bias generator, post-amplifier,
+sample-and-holds and the wiring between blocks as schematics with estimated
+wire loads. The sequencer is simulated as the kit's transistor netlists of its
+routed cells. The Netlist column gives what signoff records for the run, which
+is "schematic" whenever any block in the bench is a schematic, so it reads
+"schematic" for benches that hold the extracted core too. A row given at one
+corner is specified at that corner only. The text below names the run behind
+every other figure.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and
 capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 11 11 11 19
+.. include:: results.rst
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Netlist
-   * - Input-referred noise at 10 kS/s with CDS, n = 10 (.noise estimate)
-     - at most 1.0 pA (stretch 0.5)
-     - 0.179 pA
-     - 0.150 pA
-     - 0.239 pA
-     - extracted
-   * - Nonlinearity over plus or minus 500 pA at n = 1, share of 500 pA
-     - at most 0.3%
-     - 0.011%
-     - 0.003%
-     - 0.037%
-     - extracted
-   * - Integration-node leakage, vint 0.2 V from vcmd, in within 4 mV of vcmd
-     - at most 10 pA (stretch 2)
-     -
-     -
-     - 1.24 pA (0.57 pA with the drawn junction areas)
-     - extracted
-   * - Clamp offset, mean plus or minus 3 sigma of 30 mismatch samples
-     - within 8 mV
-     - 3.95 mV
-     -
-     -
-     - extracted
-   * - Integrator phase margin in reset, n = 1 and 10, with the sensor
-     - at least 55 deg
-     - 65.7 deg
-     - 69.9 deg
-     - 60.7 deg
-     - extracted
-   * - Power, frame average
-     - at most 400 uW
-     - 247 uW
-     -
-     -
-     - extracted
-   * - Model against transistors, CDS output for 100 pA at n = 1
-     - at most 2%
-     - 0.086%
-     - 0.050%
-     - 0.064%
-     - model and extracted
-   * - Three frames (0, 100 pA, -300 pA) at n = 1, nominal C_F
-     - at most 3%
-     - 2.17%
-     -
-     -
-     - extracted
-   * - Three frames at n = 1, untrimmed C_F
-     - at most 20%
-     - 2.17%
-     - 13.7%
-     - 11.8%
-     - extracted
-   * - Three frames (0, 10 pA, -30 pA) at n = 10, untrimmed C_F
-     - at most 20%
-     - 2.36%
-     - 14.0%
-     - 11.5%
-     - extracted
-   * - Recovery of 100 pA after 30 pA at n = 10 and a 5 nA overload
-     - at most 3%
-     - 0.001%
-     - 0.012%
-     - 0.012%
-     - extracted
-   * - Offset between the held samples at n = 1, mean plus or minus 3 sigma of 30 samples
-     - within 10 pA
-     - 8.09 pA
-     -
-     -
-     - schematic
-   * - Post-amplifier phase margin, n = 1 and 10, tracking and holding load
-     - at least 55 deg
-     - 93.9 deg
-     - 93.5 deg
-     - 94.1 deg
-     - schematic
-   * - Sample-and-hold buffer phase margin into 2 pF
-     - at least 55 deg
-     - 70.3 deg
-     - 73.6 deg
-     - 64.2 deg
-     - schematic
-   * - Bias current within 5% of final after a 10 us supply ramp
-     - at most 20 us
-     - 7.89 us
-     - 8.95 us
-     - 6.93 us
-     - extracted
-   * - Sequencer self-checking bench and reset test
-     - no failure
-     - 0 failures
-     -
-     -
-     - RTL
-   * - Sequencer worst setup and hold slack, slow and fast Liberty with a 5% derate
-     - at least 0 ns
-     - 1500.5 ns, 0.285 ns
-     -
-     -
-     - routed layout
-   * - Sequencer routing violations
-     - none
-     - 0
-     -
-     -
-     - routed layout
-
-The rows for recovery, the n = 10 frames and the offset between the held
-samples are the project's own. The sequencer's rows are judged once, because
+The rows for recovery, the n = 10 frames and their nonlinearity, the offset
+between the held samples, power-up, supply ripple and the leakage spread are
+the project's own. The sequencer's rows are judged once, because
 the flow times the kit's own slow and fast Liberty corners.
 
 The drawn core has its own sign-off, ``signoff run
-signoff/integrator_core.toml`` of 2026-12-23. It passes Magic's DRC, the kit's
-KLayout DRC, LVS in netgen and its planted layout fault, and its reset loop on
-the extraction has 62.5, 66.7 and 57.6 deg of phase margin (core_pm, at least
-55 deg) at tt, ss_cold and ff_hot. The core is 153.6 by 199.2 um.
+signoff/integrator_core.toml`` of 2026-12-23 on the current drawing. It passes
+Magic's DRC, the kit's KLayout DRC, LVS in netgen and its planted layout fault,
+and its reset loop on the extraction has 62.6, 67.2 and 57.8 deg of phase
+margin (core_pm, at least 55 deg) at tt, ss_cold and ff_hot. The core is 162.1
+by 199.2 um.
 
 Three frames
 ~~~~~~~~~~~~
@@ -506,7 +394,7 @@ Layout
 
 The integrator core (ota_fc, C_F, the T-switch and the 3 pF load on vint) is
 drawn from the kit's generated devices by layout/integrator_core.py, and is
-153.6 by 199.2 um. The input pair is a common-centroid array of eight units
+162.1 by 199.2 um. The input pair is a common-centroid array of eight units
 (ABBA over BAAB) with dummies, and C_F sits under the single in track between
 the pair and the T-switch. doc/integrator_core_layout.rst describes the
 floorplan, its departures from the plan and the ports. The plot is written by
@@ -618,6 +506,19 @@ stretch row.
      - 0.246
      - 0.228
      - 0.283
+
+Supply ripple reaches V_f - V_i whenever it moves between the two holds, so
+CDS passes it with the weight |2 sin(pi f dt)|, which peaks at 6.25 kHz and
+stays near 2 above it for a ripple of arbitrary phase. Its main paths are the
+S/H buffers' pair, whose gate-to-body capacitance puts part of vdd on the hold
+node beside C_H, and the integrator core. The supply bench gives the worst
+input-referred current over 10 Hz to 10 MHz for 10 mV peak on vdd at n = 10
+(row supply_ripple, at most 1 pA, in the table above). A ripple at a multiple
+of the 10 kHz frame rate lands at the same phase in every frame, and the zero
+frame removes it. In a transient at tt with 10 mV at 6.25 kHz, phased for the
+largest weight and without the zero frame (``make supply-transient``,
+extracted core), the ripple moved a 25 pA frame at n = 10 by -0.53 pA, where
+the .ac figure at 6.25 kHz on the same extraction is 0.48 pA.
 
 Limits
 ------

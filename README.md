@@ -51,10 +51,12 @@ cells.
 
 The core's own sign-off, `signoff run signoff/integrator_core.toml`, passes
 DRC in Magic and in the kit's KLayout deck, LVS in netgen, its planted layout
-fault, and core_pm (62.5, 66.7 and 57.6 deg at tt, ss_cold and ff_hot on the
+fault, and core_pm (62.6, 67.2 and 57.8 deg at tt, ss_cold and ff_hot on the
 extraction). Four planted faults (two in circuits, one in the layout, one in
-the logic) each fail their check. `signoff/pending` lists any open item with
-its reason, and is empty when every row is met.
+the logic) each fail their check. `signoff/pending` lists each open item with
+its reason: two faults of the extraction tool with the checks that stand in
+for them, the leakage aims, the open gates of the post-amplifier and the
+sample-and-holds, and the core's lesser layout findings.
 
 ![Three frames at typical](doc/frames_tt.png)
 
@@ -95,8 +97,8 @@ in `build/sequencer/` (doc/sequencer.rst).
 
 Run the records that are too long for CI. `make model-records` runs the model
 bench, the noise bench and the linearity bench at the three corners and writes
-the model's 101-point linearity sweep and its noise against sample rate
-(doc/model_records.rst). `make noise-transient` runs the seeded transient check
+the model's linearity at the linearity bench's five currents and its noise
+against sample rate (doc/model_records.rst). `make noise-transient` runs the seeded transient check
 of the noise estimate, eight runs of seven frames at tt and ff_hot, and
 `make noise-plot` plots the noise spectra of both phases at tt:
 
@@ -104,15 +106,19 @@ of the noise estimate, eight runs of seven frames at tt and ff_hot, and
     make noise-transient
     make noise-plot
 
+`make supply-transient` runs one frame at n = 10 with 10 mV at 6.25 kHz on vdd
+against the same frame without it. After `make signoff`, `make results`
+rewrites the table of results above and the datasheet's from the report.
+
 ## Ports
 
 | Port | Direction | Description |
 | --- | --- | --- |
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in | analog input | Sensor electrode and integration node |
-| vcmd | analog input | Command voltage, 0.7 V nominal, 0.65 to 0.75 V |
+| vcmd | analog input | Command voltage, 0.7 V nominal, 0.65 to 0.75 V, from a source of at most 20 nV/rtHz and 1 kohm |
 | clk | digital input | 200 kHz frame clock |
-| rst_n | digital input | Sequencer reset, active low |
+| rst_n | digital input | Sequencer and reference reset, active low; hold low at least 200 us after the supply is up |
 | gain10 | digital input | 0 selects n = 1 (500 pA range), 1 selects n = 10 (50 pA range) |
 | vi, vf | analog output | Held samples, vref plus or minus 0.26 V, each drives 2 pF |
 | valid | digital output | High while vi and vf hold the same frame |
