@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from deltacharge import points
+from deltacharge import noise, points
 
 # Vectors of each row, in the deck's order; the currents flow into the protected nodes
 NAMES = ("gmin", "vdd", "en", "sum", "vpost", "hold", "far", "current_reset", "current_sample",
@@ -15,7 +15,7 @@ POINTS = 4
 
 # Referral to the input current: C_F / (n C) for a charge on C over the frame time
 FEEDBACK = 200e-15
-HOLD = 1e-12
+HOLD = noise.C_HOLD
 POST_FEEDBACK = {1: 1e-12, 10: 100e-15}
 GATES = {
     "reset": ("sum", "vpost"),

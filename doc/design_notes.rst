@@ -274,8 +274,9 @@ Open gates of the post-amplifier and the sample-and-hold
    with both gates open (``signoff sim signoff/headstage.toml gate_leakage
    --corner CORNER --schematic``). A current into the protected node is
    referred to the input as I C_F / (n C) over the frame, with C = C_2 for the
-   reset gate (1 pF at n = 1, 100 fF at n = 10) and C = C_H = 1 pF for a sample
-   gate.
+   reset gate (1 pF at n = 1, 100 fF at n = 10) and C = C_H for a sample gate.
+   The figures below were taken with C_H of 1 pF; at today's 4 pF a sample
+   gate's referred figures are a quarter of them.
 
    .. list-table::
       :header-rows: 1

@@ -165,7 +165,7 @@ blocks are their schematics. Each deck is in ``benches/``.
        the whole band's power
 
 The sensor is Table I's whole-cell planar column of Kim et al. (R_M 1 Tohm,
-C_M 5 fF, R_S 10 Mohm, C_S 300 fF), vcmd is 0.7 V and C_H is 1 pF. The bench
+C_M 5 fF, R_S 10 Mohm, C_S 300 fF), vcmd is 0.7 V and C_H is 4 pF. The bench
 writes every parameter to ``model_parameters.json`` in its run folder, and
 ``model.read_parameters`` reads it back.
 

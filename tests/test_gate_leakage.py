@@ -39,8 +39,9 @@ def test_referral():
     # C_F / (n C): 0.2 for the reset gate at either gain, 0.2 and 0.02 for a sample gate
     assert gate_leakage.referred(1e-12, "reset", 1) == pytest.approx(0.2e-12)
     assert gate_leakage.referred(1e-12, "reset", 10) == pytest.approx(0.2e-12)
-    assert gate_leakage.referred(1e-12, "sample", 1) == pytest.approx(0.2e-12)
-    assert gate_leakage.referred(1e-12, "sample", 10) == pytest.approx(0.02e-12)
+    # C_H = 4 pF
+    assert gate_leakage.referred(1e-12, "sample", 1) == pytest.approx(0.05e-12)
+    assert gate_leakage.referred(1e-12, "sample", 10) == pytest.approx(0.005e-12)
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
