@@ -60,7 +60,7 @@ def test_post_script_prints_figures(tmp_path, monkeypatch, capsys):
     assert run_case(tmp_path, monkeypatch, "good.txt") == 0
     out = capsys.readouterr().out
     assert "reset_spread_pa = 1.61" in out
-    assert "sample_spread_n10_in_pa = 0.0162" in out
+    assert "sample_spread_n10_in_pa = 0.00405" in out
 
 
 def test_missing_or_short_file_fails(tmp_path, monkeypatch):
