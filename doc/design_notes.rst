@@ -605,6 +605,9 @@ Length of the channel's sign-off
    now runs the channel's sign-off with 16 jobs, so every long bench starts at
    once and the runs share the cores.
 
+Power-up and the command source
+-------------------------------
+
 Charge of the vref bypass at release
    The bypass was first drawn at W/L = 0.42/0.5. A scratch bench of bias_gen
    alone with the 2 pF decoupling on vref gave 15.4 kohm of on-resistance at
