@@ -10,7 +10,7 @@ from pathlib import Path
 
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
-NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": "command bench"}
 STATUS = {"pass": "met", "fail": "missed", "open": "open", "n/a": "n/a"}
 
 
@@ -56,7 +56,7 @@ def read_report(path):
 
 
 def read_values(path):
-    """Return {(row, corner): (value, unit, netlist)} from the run's values.csv."""
+    """Return {(row, where): [(value, unit, netlist), ...]} from the run's values.csv."""
     values = {}
     try:
         with open(path, newline="") as handle:
@@ -68,7 +68,7 @@ def read_values(path):
                     value = float(line["value"])
                 except (TypeError, ValueError):
                     raise ReportError(f"{path}: unparsed value {line['value']!r} of {line['row']}") from None
-                values[(line["row"], line["where"])] = (value, line["unit"], line["netlist"])
+                values.setdefault((line["row"], line["where"]), []).append((value, line["unit"], line["netlist"]))
     except OSError as error:
         raise ReportError(f"{path}: {error}") from None
     return values
@@ -94,32 +94,30 @@ def number(value):
 def table(config, report, values):
     """Return the header and one line of cells for each row of the configuration."""
     corners, rows = read_config(config)
-    verdict, status, figures = read_report(report)
+    verdict, status, _ = read_report(report)
     measured = read_values(values)
     header = ["Row", "Limit"] + corners + ["Netlist", "Status"]
     lines = []
     for row in rows:
         name = row["name"]
-        if name not in status:
+        if name not in status and not row.get("stretch"):
             raise ReportError(f"{report}: row {name} is not in the report")
-        cells = []
+        cells = [""] * len(corners)
         netlists = set()
-        for corner in corners:
-            if (name, corner) in measured:
-                value, unit, netlist = measured[(name, corner)]
-                cells.append(f"{number(value)} {unit}".strip())
-                netlists.add(NETLISTS.get(netlist, netlist))
-            else:
-                cells.append("")
-        if not netlists and status[name] != "n/a":
-            # A row judged on samples or at one corner leaves only its worst figure
-            figure = figures.get(f"spec.{name}")
-            if figure is None:
-                raise ReportError(f"{report}: row {name} has no figure")
-            cells = [""] * len(corners)
-            cells[0] = number(figure["value"] if isinstance(figure, dict) else figure)
+        for (row_name, where), entries in measured.items():
+            if row_name != name:
+                continue
+            corner, _, detail = where.partition(", ")
+            if corner not in corners:
+                raise ReportError(f"{values}: row {name} at {where}, which is no corner of {config}")
+            text = " and ".join(f"{number(value)} {unit}".strip() for value, unit, _ in entries)
+            cells[corners.index(corner)] = f"{text} ({detail})" if detail else text
+            netlists.update(NETLISTS.get(netlist, netlist) for _, _, netlist in entries)
+        if not netlists and status.get(name) != "n/a":
+            raise ReportError(f"{values}: row {name} has no value")
+        verdict_text = "stretch, not judged" if row.get("stretch") else STATUS.get(status[name], status[name])
         lines.append([row.get("about", name), limit_text(row)] + cells
-                     + [", ".join(sorted(netlists)), STATUS.get(status[name], status[name])])
+                     + [", ".join(sorted(netlists)), verdict_text])
     return verdict, header, lines
 
 

@@ -30,8 +30,11 @@ def test_rows_and_corners_in_place(tmp_path):
     assert "| Input-referred noise | at most 1 pA | 0.179 pA | 0.239 pA | extracted | met |" in readme
     # a row at one corner leaves the other corner empty
     assert "| Leakage | at most 10 pA |  | 1.24 pA | extracted | met |" in readme
-    # a row judged on samples has its worst figure only
-    assert "| Offset between the held samples | -10 to 10 pA | 8.09 |  |  | met |" in readme
+    # a row judged on samples gives both ends of its spread
+    assert ("| Offset between the held samples | -10 to 10 pA | -7.51 pA and 7.37 pA (3sigma of 30 samples) |"
+            "  | schematic | met |") in readme
+    # a stretch row is printed, not judged
+    assert "| Noise, stretch | at most 0.5 pA (stretch) | 0.179 pA |  | extracted | stretch, not judged |" in readme
     assert readme.startswith("# Case\n") and readme.rstrip().endswith("## Using it")
     assert "old table" not in readme
     rst = (tmp_path / "results.rst").read_text()
@@ -66,3 +69,9 @@ def test_a_readme_without_its_markers_fails(tmp_path):
     readme = tmp_path / "plain.md"
     readme.write_text("# Case\n")
     assert generate(tmp_path, readme=readme) == 1
+
+
+def test_a_value_at_an_unknown_corner_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "values.csv").read_text().replace("noise,ff_hot", "noise,nokit_hot"))
+    assert generate(tmp_path, values=values) == 1

@@ -1,0 +1,189 @@
+.. Written by python3 -m deltacharge.results from build/signoff/headstage/report.json; do not edit by hand.
+
+Sign-off verdict of that run: PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+     - Status
+   * - Input-referred noise at 10 kS/s with CDS, n = 10 (.noise estimate)
+     - at most 1 pA
+     - 0.1901 pA
+     - 0.1801 pA
+     - 0.203 pA
+     - schematic
+     - met
+   * - Nonlinearity over +-500 pA at n = 1, share of 500 pA full scale
+     - at most 0.3 %
+     - 0.009 %
+     - 0.0027 %
+     - 0.0686 %
+     - schematic
+     - met
+   * - Integration-node leakage error, output 0.2 V from reset level
+     - at most 10 pA
+     - 
+     - 
+     - 1.244 pA
+     - schematic
+     - met
+   * - Clamp offset, untrimmed, mean +- 3 sigma of mismatch
+     - -8 to 8 mV
+     - -3.781 mV and 4.704 mV (3sigma of 30 samples)
+     - 
+     - 
+     - schematic
+     - met
+   * - Integrator phase margin in reset (unity feedback) with the sensor model
+     - at least 55 deg
+     - 65.82 deg
+     - 70.41 deg
+     - 60.5 deg
+     - schematic
+     - met
+   * - Channel power, frame average
+     - at most 400 uW
+     - 246.7 uW
+     - 
+     - 
+     - schematic
+     - met
+   * - Channel model against transistors, CDS output for 100 pA at n = 1
+     - at most 2 %
+     - 0.0216 %
+     - 0.0103 %
+     - 0.0398 %
+     - schematic
+     - met
+   * - Input-referred noise at 10 kS/s with CDS, n = 10 (.noise estimate)
+     - at most 0.5 pA (stretch)
+     - 0.1901 pA
+     - 0.1801 pA
+     - 0.203 pA
+     - schematic
+     - stretch, not judged
+   * - Integration-node leakage error, output 0.2 V from reset level
+     - at most 2 pA (stretch)
+     - 
+     - 
+     - 1.244 pA
+     - schematic
+     - stretch, not judged
+   * - Three frames at n = 1 (0, 100 pA, -300 pA), worst error of the recovered current
+     - at most 3 %
+     - 2.274 %
+     - 
+     - 
+     - schematic
+     - met
+   * - Three frames at n = 1, worst error of the recovered current, untrimmed C_F
+     - at most 20 %
+     - 2.274 %
+     - 13.75 %
+     - 11.38 %
+     - schematic
+     - met
+   * - Post-amplifier phase margin, n = 1 and n = 10, tracking and holding load
+     - at least 55 deg
+     - 92.71 deg
+     - 92.45 deg
+     - 92.82 deg
+     - schematic
+     - met
+   * - Sample-and-hold buffer phase margin into its output load
+     - at least 55 deg
+     - 70.33 deg
+     - 73.6 deg
+     - 64.2 deg
+     - schematic
+     - met
+   * - Bias current within 5% of final after the supply ramp
+     - at most 20 us
+     - 7.897 us
+     - 8.917 us
+     - 6.925 us
+     - schematic
+     - met
+   * - Sequencer self-checking bench and reset test, failures
+     - at most 0
+     - 0
+     - 
+     - 
+     - command bench
+     - met
+   * - Sequencer worst setup slack, slow and fast corners
+     - at least 0 ns
+     - 1500 ns
+     - 
+     - 
+     - command bench
+     - met
+   * - Sequencer worst hold slack, slow and fast corners
+     - at least 0 ns
+     - 0.285 ns
+     - 
+     - 
+     - command bench
+     - met
+   * - Sequencer routing violations
+     - at most 0
+     - 0
+     - 
+     - 
+     - command bench
+     - met
+   * - Five frames at n = 10 (0, -50, -25, 25 and 50 pA), worst error of the recovered current, untrimmed C_F
+     - at most 20 %
+     - 2.589 %
+     - 14.28 %
+     - 10.14 %
+     - schematic
+     - met
+   * - Integration-node leakage, in at vcmd and 4 mV either side, vint 0.2 V either side, with the n+ or the p+ junction current on in doubled
+     - at most 2 pA
+     - 
+     - 
+     - 1.929 pA
+     - schematic
+     - met
+   * - Nonlinearity over +-50 pA at n = 10, share of 50 pA full scale
+     - at most 0.3 %
+     - 0.0761 %
+     - 0.1798 %
+     - 0.2662 %
+     - schematic
+     - met
+   * - Input-referred current of 10 mV peak on vdd at n = 10, worst over 10 Hz to 10 MHz with the CDS weight
+     - at most 1 pA
+     - 0.829 pA
+     - 0.9543 pA
+     - 0.7108 pA
+     - schematic
+     - met
+   * - 100 pA at n = 1 after a 30 pA frame at n = 10 and a 5 nA overload, change from the undisturbed 100 pA frame
+     - at most 3 %
+     - 0.0079 %
+     - 0.0057 %
+     - 0.0235 %
+     - schematic
+     - met
+   * - 100 pA at n = 1 in the first frame after power-up, rst_n released 200 us after the supply is up, change from the settled channel's frame
+     - -1 to 1 %
+     - -0.0054 %
+     - 0.0045 %
+     - -0.0029 %
+     - schematic
+     - met
+   * - Offset between the two sample-and-hold stages referred to the input current at n = 1, mean +- 3 sigma of mismatch
+     - -10 to 10 pA
+     - -7.51 pA and 7.37 pA (3sigma of 30 samples)
+     - 
+     - 
+     - schematic
+     - met
