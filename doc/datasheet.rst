@@ -185,12 +185,15 @@ Three frames
 
 .. image:: frames_tt.png
 
-The plot shows vint, vpost, vi and vf of the frames bench at tt in the sign-off
-run, with 0, +100 pA and -300 pA in three successive frames at n = 1. The CDS
-reader recovers -0.008, 97.82 and -293.78 pA, so the 100 pA and -300 pA frames
-read 2.17% and 2.08% low after the zero frame is subtracted. At tt the
-extraction adds 4.3 fF between in and vint to C_F, and that is most of the
-error. At the other corners the error is C_F's MIM tolerance (227 fF at ss_cold
+The plot shows vint, vpost, vi and vf of the frames bench at tt (``make
+frames``, extracted core), with 0, +100 pA and -300 pA in three successive
+frames at n = 1. In the clean-clone sign-off run the CDS reader recovers
+-1.158, 96.568 and -294.595 pA, so the 100 pA and -300 pA frames read 2.27%
+and 1.42% low after the zero frame is subtracted. The zero frame's own reading
+(-1.16 pA) carries the reset pedestal on vint and the S/H offset, and the
+subtraction removes both. At tt the extraction adds 4.38 fF between in and
+vint to C_F, most of which is the tool fault listed in signoff/pending, and
+that is most of the error. At the other corners the error is C_F's MIM tolerance (227 fF at ss_cold
 and 175 fF at ff_hot, against the 200 fF that the reader divides by).
 
 Noise
@@ -208,39 +211,49 @@ Biomedical Applications", Section II.C).
 .. list-table::
    :header-rows: 1
 
-   * - Figure (pA rms, .noise estimate, extracted)
+   * - Figure (pA rms, .noise estimate, extracted core, clean-clone sign-off run)
      - tt
      - ss_cold
      - ff_hot
    * - Integration phase, noise_int_pa
-     - 0.166
-     - 0.139
-     - 0.223
-   * - One held sample, noise_sample_pa
-     - 0.048
-     - 0.039
-     - 0.060
-   * - Row figure, noise_pa
-     - 0.179
-     - 0.150
-     - 0.239
-   * - Reset phase, removed by CDS, noise_reset_pa
-     - 0.091
-     - 0.081
-     - 0.103
-   * - Both phases summed, noise_sum_pa
+     - 0.178
+     - 0.170
      - 0.189
-     - 0.161
-     - 0.245
+   * - One held sample, noise_sample_pa
+     - 0.047
+     - 0.043
+     - 0.053
+   * - Row figure, noise_pa
+     - 0.190
+     - 0.180
+     - 0.203
+   * - The same referred through the nominal C_F/n, noise_nominal_pa
+     - 0.185
+     - 0.155
+     - 0.223
+   * - Measured C_F/n, noise_cf_per_n_ff
+     - 20.56 fF
+     - 23.26 fF
+     - 18.25 fF
+   * - Reset phase, removed by CDS, noise_reset_pa
+     - 0.093
+     - 0.094
+     - 0.092
+   * - Both phases summed, noise_sum_pa
+     - 0.201
+     - 0.194
+     - 0.210
 
 .. image:: noise_spectra_tt.png
 
 The plot is written by ``make noise-plot`` from ``signoff sim
-signoff/headstage.toml noise --corner tt`` of 2026-12-23 (extracted core). The
+signoff/headstage.toml noise --corner tt`` on the current design (extracted
+core, with the command source). The
 peak near 200 Hz is the bench's operating-point fixture, 10 Gohm across the
-integrator and the post-amplifier, where the CDS weight is below 2e-3. Of the
-integration phase's CDS-weighted noise power, 84% lies between 1 kHz and
-1 MHz and 0.6% below 1 kHz.
+integrator and the post-amplifier, where the CDS weight is below 2e-3. On the
+earlier bench, with the bath tied to vcmd, 84% of the integration phase's
+CDS-weighted noise power lay between 1 kHz and 1 MHz and 0.6% below 1 kHz.
+That split was not worked out again with the command source.
 
 The seeded transient check of this estimate (design review, case S5) drove
 eight runs of seven frames with a trrandom source sized from the integrator
@@ -261,9 +274,8 @@ the input capacitance of the extracted core, ota_fc's open-loop gain, bandwidth
 and noise, the leakage at vint 0.2 V either side of vcmd, the clamp offset, the
 post-amplifier's gain, pole and noise, and the held-sample error and noise. The
 model bench compares it with one transistor frame of the whole channel at
-100 pA and n = 1 (row model_agreement above). In the runs ``signoff sim
-signoff/headstage.toml model`` of 2026-12-23 at the three corners, the two CDS
-outputs were:
+100 pA and n = 1 (row model_agreement above). In the clean-clone sign-off run
+the two CDS outputs were:
 
 .. list-table::
    :header-rows: 1
@@ -273,24 +285,25 @@ outputs were:
      - ss_cold
      - ff_hot
    * - Model
-     - 38.916 mV
-     - 34.319 mV
-     - 44.898 mV
+     - 38.854 mV
+     - 34.279 mV
+     - 44.268 mV
    * - Transistors (extracted)
-     - 38.883 mV
-     - 34.302 mV
-     - 44.870 mV
+     - 38.846 mV
+     - 34.275 mV
+     - 44.251 mV
    * - Difference, error_pct
-     - 0.086%
-     - 0.050%
-     - 0.064%
+     - 0.022%
+     - 0.010%
+     - 0.040%
 
 The difference that remains is mostly the held-sample error, which the model
 takes from a sample-and-hold driven from 1 kohm.
 
-The model's noise at n = 10 and 10 kS/s, from ``make model-records`` of
-2026-12-23 (model, with parameters from the extracted core and the other
-blocks' schematics), lies within 15% of the .noise estimate:
+The model's noise parts at n = 10 and 10 kS/s below come from ``make
+model-records`` of 2026-12-23, with the earlier holds (C_H = 1 pF) and
+post-amplifier, and were not rerun (signoff/pending). The last three rows come
+from the clean-clone sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -319,24 +332,29 @@ blocks' schematics), lies within 15% of the .noise estimate:
      - 0.050
      - 0.045
      - 0.054
-   * - Total, model
+   * - Total, model, record
      - 0.171
      - 0.162
      - 0.203
-   * - noise_pa, .noise estimate (extracted)
-     - 0.179
-     - 0.150
-     - 0.239
+   * - Total, model, sign-off run (noise_model_total_pa)
+     - 0.170
+     - 0.162
+     - 0.190
+   * - noise_pa without the command source's share, .noise estimate
+     - 0.174
+     - 0.166
+     - 0.188
 
 The sampled voltage term dominates at every corner, with 65% of the model's
 noise power at tt, 64% at ss_cold and 73% at ff_hot. ota_fc's voltage noise
 reaches vint as e_M (1 + C_in/C_F), and with C_S = 300 fF at the input that
 factor is above 2. V_i and V_f sample it through the chain's bandwidth, so the
 integration window does not average it. The window term of equation 11 is
-about a tenth of the total. The model is 15% below the estimate at ff_hot,
-and the cause has not been found. One candidate is the bias generator's noise,
-which reaches the core and the post-amplifier together, while the model adds
-its terms as independent.
+about a tenth of the total. The model has no command source, so it is compared
+with noise_pa less the command source's share in quadrature. Both now refer
+through the corner's own C_F and n, and on that one basis they agree within 2%
+at every corner (0.98, 0.98 and 1.01). The earlier ratios of 0.95, 1.08 and
+0.85 compared a model on the corner's C_F with an estimate on the nominal one.
 
 .. image:: model_noise_rate.png
 
@@ -490,22 +508,22 @@ stretch row.
 .. list-table::
    :header-rows: 1
 
-   * - Noise at n = 10 (pA rms, .noise estimate, extracted core)
+   * - Noise at n = 10 (pA rms, .noise estimate, extracted core, clean-clone sign-off run)
      - tt
      - ss_cold
      - ff_hot
    * - noise_pa, with the command source
-     - 0.201
-     - 0.189
-     - 0.234
+     - 0.190
+     - 0.180
+     - 0.203
    * - Command source's share, noise_cmd_pa
-     - 0.081
-     - 0.074
-     - 0.092
+     - 0.077
+     - 0.071
+     - 0.077
    * - At twice the source's density, noise_cmd2x_pa
-     - 0.246
-     - 0.228
-     - 0.283
+     - 0.233
+     - 0.218
+     - 0.243
 
 Supply ripple reaches V_f - V_i whenever it moves between the two holds, so
 CDS passes it with the weight |2 sin(pi f dt)|, which peaks at 6.25 kHz and
