@@ -27,45 +27,45 @@ The model bench compares the model's CDS output for 100 pA at n = 1 with one tra
      - Transistors (mV)
      - Difference (%)
    * - tt
-     - 38.916
-     - 38.883
-     - 0.086
+     - 38.854
+     - 38.846
+     - 0.022
    * - ss_cold
-     - 34.319
-     - 34.302
-     - 0.049
+     - 34.279
+     - 34.275
+     - 0.010
    * - ff_hot
-     - 44.898
-     - 44.870
-     - 0.063
+     - 44.268
+     - 44.251
+     - 0.040
 
 Linearity
 ---------
 
-The model was swept over 101 currents from -500 to +500 pA at n = 1 and read as the CDS reader does. The deviation is taken from the least-squares line, as a share of 500 pA. The transistor column is the linearity bench's five frames (model_linearity.csv holds the sweep).
+The model is read at the linearity bench's five currents (-500, -250, 0, 250 and 500 pA at n = 1) as the CDS reader reads a frame, and both columns are the bench's nonlinearity: the largest deviation from the least-squares line through the five points, as a share of 500 pA (model_linearity.csv holds each point). The plot also shows the model over 101 currents, each against its own line, for its shape only.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model, 101 points (%)
+     - Model, 5 currents (%)
      - Transistors, 5 frames (%)
    * - tt
-     - 0.0139
-     - 0.0104
+     - 0.0058
+     - 0.0090
    * - ss_cold
-     - 0.0097
-     - 0.0029
+     - 0.0030
+     - 0.0027
    * - ff_hot
-     - 0.0569
-     - 0.0369
+     - 0.0281
+     - 0.0686
 
 .. image:: model_linearity.png
 
 Noise against the .noise estimate
 ---------------------------------
 
-Both columns are at n = 10 and 10 kS/s in pA rms. The model's window term is Kim et al.'s equation 11 on the sensor's admittance over 5 kHz, and is part of the sampled term, so the model's total adds the sampled, post-amplifier, vref and two held-sample terms. The estimate is the noise bench's noise_pa, with its integration phase and one held sample beside it.
+Both columns are at n = 10 and 10 kS/s in pA rms. The model's window term is Kim et al.'s equation 11 on the admittance at in (the sensor's with the core's and the wire's capacitance beside C_S) over 5 kHz, and is part of the sampled term, so the model's total adds the sampled, post-amplifier, vref, two held-sample and leakage shot terms. The estimate is the noise bench's noise_pa, with its integration phase and one held sample beside it.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +76,7 @@ Both columns are at n = 10 and 10 kS/s in pA rms. The model's window term is Kim
      - Post-amplifier
      - vref
      - One sample
+     - Leakage shot
      - Model total
      - .noise integration
      - .noise one sample
@@ -83,46 +84,49 @@ Both columns are at n = 10 and 10 kS/s in pA rms. The model's window term is Kim
      - Model / .noise
      - Dominant term
    * - tt
-     - 0.0185
-     - 0.1379
-     - 0.0661
-     - 0.0312
-     - 0.0495
-     - 0.1711
-     - 0.1656
-     - 0.0484
-     - 0.1792
-     - 0.95
-     - sampled (65%)
+     - 0.0336
+     - 0.1375
+     - 0.0683
+     - 0.0293
+     - 0.0471
+     - 0.0001
+     - 0.1699
+     - 0.1780
+     - 0.0472
+     - 0.1901
+     - 0.89
+     - sampled (66%)
    * - ss_cold
-     - 0.0189
-     - 0.1293
-     - 0.0687
-     - 0.0282
-     - 0.0451
-     - 0.1622
-     - 0.1390
-     - 0.0389
-     - 0.1495
-     - 1.08
-     - sampled (64%)
+     - 0.0337
+     - 0.1302
+     - 0.0698
+     - 0.0264
+     - 0.0424
+     - 0.0001
+     - 0.1616
+     - 0.1698
+     - 0.0425
+     - 0.1801
+     - 0.90
+     - sampled (65%)
    * - ff_hot
-     - 0.0207
-     - 0.1728
-     - 0.0636
-     - 0.0351
-     - 0.0543
-     - 0.2026
-     - 0.2230
-     - 0.0604
-     - 0.2388
-     - 0.85
-     - sampled (73%)
+     - 0.0391
+     - 0.1571
+     - 0.0687
+     - 0.0338
+     - 0.0526
+     - 0.0001
+     - 0.1899
+     - 0.1888
+     - 0.0528
+     - 0.2030
+     - 0.94
+     - sampled (68%)
 
 Noise against sample rate
 -------------------------
 
-The channel runs at n = 10 with dt at 80% of the frame. The TIA has R_F = 25 Mohm, the same amplifier noise (ota_fc's in the integration loop) and the same sensor, over a band of half the sample rate from 1 Hz. Figures are in pA rms (model_noise_rate.csv holds every rate).
+The channel runs at n = 10 with dt at 80% of the frame. The TIA has R_F = 25 Mohm, the same amplifier noise (ota_fc's in the integration loop) and the same sensor, over a band of half the sample rate from 1 Hz, with the core's and the wire's capacitance at its input. Figures are in pA rms (model_noise_rate.csv holds every rate).
 
 .. list-table::
    :header-rows: 1
@@ -139,35 +143,35 @@ The channel runs at n = 10 with dt at 80% of the frame. The TIA has R_F = 25 Moh
      - 0.618
      - 0.018
      - 0.575
-     - 0.022
+     - 0.021
      - 0.676
    * - 2
      - 0.037
-     - 0.850
+     - 0.849
      - 0.035
      - 0.787
-     - 0.043
+     - 0.041
      - 0.929
    * - 5
      - 0.088
      - 1.315
      - 0.084
      - 1.213
-     - 0.104
+     - 0.098
      - 1.437
    * - 10
-     - 0.171
+     - 0.170
      - 1.843
      - 0.162
-     - 1.697
-     - 0.203
+     - 1.698
+     - 0.190
      - 2.015
    * - 20
-     - 0.332
-     - 2.594
-     - 0.314
-     - 2.386
-     - 0.396
-     - 2.834
+     - 0.330
+     - 2.595
+     - 0.313
+     - 2.387
+     - 0.369
+     - 2.835
 
 .. image:: model_noise_rate.png
