@@ -27,6 +27,8 @@ RING = (-23.0, -143.5, None, 55.5)
 RING_WIDTH = 1.0
 VDD_PIN_Y = -80.0
 VINT_PIN_Y = -14.5
+OTA_OUT_X = 134.0
+OTA_OUT_PIN_Y = -16.0
 
 
 def shift(rect, offset):
@@ -101,11 +103,20 @@ def build():
     top.rect("met3", (rst[0], rst[1], right, rst[3]))
     top.pin("rst", "met3", (right - RING_WIDTH, rst[1], right, rst[3]))
 
-    # OTA output and bias current out to the left edge
-    for net, name in (("ota_out", "out"), ("ib", "ib")):
-        rect = ota_ports[name]
-        top.rect("met2", (left, rect[1], rect[2], rect[3]))
-        top.pin(net, "met2", (left, rect[1], left + RING_WIDTH, rect[3]))
+    # OTA output on met4 over the OTA and under the load, out beside vint
+    out = ota_ports["out"]
+    y = (out[1] + out[3]) / 2
+    top.via("met3", "met4", out)
+    top.hwire("met4", out[0], OTA_OUT_X + 0.25, y, 0.4)
+    top.via("met3", "met4", box(OTA_OUT_X, y, 0.5, 0.4))
+    top.vwire("met3", OTA_OUT_X, y - 0.2, OTA_OUT_PIN_Y + 0.2, 0.5)
+    top.hwire("met3", OTA_OUT_X - 0.25, right, OTA_OUT_PIN_Y, 0.4)
+    top.pin("ota_out", "met3", (right - RING_WIDTH, OTA_OUT_PIN_Y - 0.2, right, OTA_OUT_PIN_Y + 0.2))
+
+    # Bias current out to the left edge
+    rect = ota_ports["ib"]
+    top.rect("met2", (left, rect[1], rect[2], rect[3]))
+    top.pin("ib", "met2", (left, rect[1], left + RING_WIDTH, rect[3]))
 
     # vdd: the T-switch's rails to the OTA's n-well ring, and a pin at the left
     well = ota_fc.WELL

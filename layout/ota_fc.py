@@ -321,8 +321,7 @@ def draw_loads(top, devices):
     for y in (-63.9, (span(bars["B"])[1] + span(bars["B"])[3]) / 2):
         top.via("met2", "met3", box(OUT_X, y, 0.5, 0.4))
     top.via("met2", "met3", box(OUT_X, OUT_Y, 0.5, 0.4))
-    ports["out"] = (-20.0, OUT_Y - 0.2, OUT_X + 0.25, OUT_Y + 0.2)
-    top.rect("met2", ports["out"])
+    ports["out"] = (OUT_X - 0.25, OUT_Y - 0.2, OUT_X + 0.25, OUT_Y + 0.2)
 
     # Loads, their drains up to the cascode sources on two met2 lines
     load_gates = []
