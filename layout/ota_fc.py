@@ -99,7 +99,7 @@ def draw_pair(top, devices):
 
         # Dummies: every terminal on the strap
         for x in DUMMY_X:
-            dummy = top.place(devices["dummy"], x, y + sign * 0.36, flip_y=flip)
+            dummy = top.place(devices["dummy"], x, y - sign * 0.36, flip_y=flip)
             strips = dummy.strips()
             edge = strips[0][1] if not flip else strips[0][3]
             strap_edge = STRAP[3] if not flip else STRAP[1]
