@@ -40,6 +40,8 @@ xsink_a fold_a bias_n source_a vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=8 ad=8.12
 xsink_b fold_b bias_n source_b vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ matched to xsink_a
 xdegen_a source_a vss vss sky130_fd_pr__res_high_po w=1.41 l=18 $ about 4.4 kohm, gm R near 1.4
 xdegen_b source_b vss vss sky130_fd_pr__res_high_po w=1.41 l=18 $ matched to xdegen_a
+xdegen_dummy1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=18 $ array ends, both heads on vss
+xdegen_dummy2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=18
 
 * Set the sink gate, low-voltage cascode reference
 xsink_ref ref_drain bias_n ref_source vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ two sink fingers, a quarter of the sink current

@@ -49,7 +49,8 @@ FOLD_A_X, FOLD_B_X = 9.0, 14.4
 SINK_UPPER, SINK_LOWER = -41.42, -51.655
 SINK_X = (2.54, 20.74)
 SOURCE_A_Y, SOURCE_B_Y = -46.2, -46.9
-DEGEN_X = (-9.2, -11.9)
+DEGEN_X = (-11.9, -14.6)
+DEGEN_DUMMY_X = (-9.2, -17.3)
 CASCODE_Y = -62.655
 CASCODE_X = (3.39, 8.89, 14.39, 19.89)
 FOLD_A_Y = -56.6
@@ -233,6 +234,14 @@ def draw_sinks(top, devices):
         top.hwire("met2", line - 0.25, right + 0.13, y, 0.32)
         top.place(devices["degen"], line, y - 10.0)
         top.via("met1", "met2", box(line, y, 0.5, 0.32))
+
+    # Degeneration dummies at both ends of the array, each head tied to vss by a strip on its outer side
+    for x, y, side in ((DEGEN_DUMMY_X[0], SOURCE_A_Y, 1), (DEGEN_DUMMY_X[1], SOURCE_B_Y, -1)):
+        dummy = top.place(devices["degen"], x, y - 10.0)
+        bottom, upper = dummy.heads()
+        inner = bottom[2] - 0.2 if side > 0 else bottom[0] + 0.2
+        outer = x + side * 1.5
+        top.rect("met1", (min(inner, outer), bottom[1], max(inner, outer), upper[3]))
 
     # Substrate taps in the gap and under the lower row, for latch-up
     # The gap tap carries no metal under the source jogs, where li alone joins its two halves.
@@ -489,7 +498,7 @@ def draw_bias(top, devices):
         cx = (last[0] + last[2]) / 2
         top.via("met1", "met2", box(cx, VSS_Y, 0.5, 0.32))
     # Degeneration ends of the sinks
-    top.hwire("met1", -20.0, DEGEN_X[0] + 0.4, -66.6, 0.5)
+    top.hwire("met1", -20.0, DEGEN_DUMMY_X[0] + 0.4, -66.6, 0.5)
     ports["vss"] = (-20.0, VSS_Y - 0.2, max((t[0] + t[2]) / 2 for t in tops.values()) + 0.25, VSS_Y + 0.2)
     top.rect("met2", ports["vss"])
 
