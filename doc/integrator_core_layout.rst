@@ -12,12 +12,13 @@ Floorplan
 ---------
 
 The input pair sits at the top left of the OTA column, as two rows of four
-units (ABBA over BAAB) with a dummy at each row end. Its sources meet on one
-met1 strap between the rows, over the n-tap that ties the pair's own well to
-tail. The pair's cascodes and their replica share that well below the pair.
-The folding sinks follow as AB over BA, with their degeneration resistors to
-the left, then the NMOS cascodes (ABBA), the PMOS cascodes (ABBA) and the two
-loads inside an n-well ring at vdd, and at the far end the tail source, the
+units (ABBA over BAAB) with a dummy at each row end, whose diffusion lines up
+with the units' own. Its sources meet on one met1 strap between the rows, over
+the n-tap that ties the pair's own well to tail. The pair's cascodes and their
+replica share that well below the pair. The folding sinks follow as AB over
+BA, with their degeneration resistors to the left between two dummy resistors
+of the same size, then the NMOS cascodes (ABBA), the PMOS cascodes (ABBA) and
+the two loads inside an n-well ring at vdd, and at the far end the tail source, the
 bias mirror, the reference branches and their resistor strings. The bias
 lines of the references climb a met2 bus on the right of the OTA.
 
@@ -27,7 +28,10 @@ track between the pair and the T-switch, with its top plate raised to the
 track on met4 and its bottom plate joined to vint. The T-switch is one row of
 devices under a channel of met3 tracks, with its in devices at the end next to
 C_F and its delay resistors and capacitors beyond the row. The four load units
-are at the far right, and a p-tap ring at vss surrounds the whole core.
+are at the far right, and a p-tap ring at vss surrounds the whole core. The
+OTA's output climbs from its met3 column between the two cascode rows to met4,
+crosses the bias bus and runs under the load to a met3 column near the right
+edge, so it leaves the core 1.5 um below the vint pin.
 
 Wells and taps
 --------------
@@ -138,7 +142,7 @@ label purpose and the pin shape on its pin purpose.
    * - in
      - left
      - met3
-   * - vcmd, ota_out, ib, vdd
+   * - vcmd, ib, vdd
      - left
      - met2
    * - vss
@@ -150,6 +154,9 @@ label purpose and the pin shape on its pin purpose.
    * - vint
      - right
      - met4
+   * - ota_out
+     - right, 1.5 um below vint
+     - met3
 
 The T-switch's nets series_n, hold_n and mid are also labelled in the top
 cell, as xreset/series_n, xreset/hold_n and xreset/mid. The extracted netlist
@@ -199,14 +206,54 @@ the GDS that this commit builds.
      - 32288 um2 (162.1 by 199.2 um)
      - the same run
    * - core_pm, at least 55 deg
-     - 62.6 (tt), 67.2 (ss_cold), 57.8 (ff_hot)
+     - 62.7 (tt), 67.2 (ss_cold), 57.8 (ff_hot)
      - `signoff run signoff/integrator_core.toml`, which gave SIGNOFF PASS
+   * - Planted fault cf_top_plate_via
+     - caught by LVS
+     - the same run
    * - Taps and wells tied through metal
      - 12 of 12 tap regions, 6 of 6 wells
      - `python3 -m pytest -q tests/test_taps.py`
+   * - Three-frame error at tt, at most 3%
+     - 2.2737%
+     - `signoff sim signoff/headstage.toml frames --corner tt`
 
 The same bench on the schematic (`--schematic`) gave 63.7, 67.6 and 58.8 deg
 before the wells moved to mid; it was not run again.
+
+Changes for the lesser layout findings
+--------------------------------------
+
+Three lesser findings of the design review's third round were fixed in the
+drawing, one at a time. After each change the core was rebuilt and passed
+DRC and LVS (`signoff run signoff/integrator_core.toml --only drc,lvs`), and
+the three-frame bench was run at tt on the extracted core with the rest of the
+channel as schematic (`signoff sim signoff/headstage.toml frames --corner tt`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - What moved
+     - frames error at tt
+   * - none (the drawing before these changes)
+     - nothing
+     - 2.2736%
+   * - ota_out leaves the core on the right edge beside vint
+     - the output's met2 line to the left edge is gone, and a met4 run and a
+       met3 column take it to a met3 pin 1.5 um below the vint pin
+     - 2.2736%
+   * - pair dummies on the units' rows
+     - the four dummies, 0.72 um in y, toward their row's strap
+     - 2.2729%
+   * - degeneration dummies
+     - xdegen_a and xdegen_b 2.7 um to the left, with a dummy at each end of
+       the array
+     - 2.2737%
+
+The zero-frame reading stayed between -1.1591 and -1.1579 pA in these runs.
+Apart from the output's route, the pair's dummies and the degeneration
+array, nothing in the floorplan moved, and the core's outline and area are unchanged.
 
 Equivalent descriptions
 -----------------------
@@ -218,3 +265,12 @@ of 24.275 um. The segment lengths keep the total, heads included, equal to the
 single resistor's at tt. The large MOSFETs are drawn as several parallel
 devices (the sinks and cascodes in halves, the tail source in two halves),
 which LVS merges, so their schematic lines are unchanged.
+
+The cell file lists the degeneration dummies as two res_high_po of the
+degeneration resistors' size with both ends and the body on vss, so they carry
+no current and add no noise. The LVS comparison of `signoff extract` drops a
+device whose terminals all sit on one net, on both sides, so its match does
+not show these dummies or the pair's four (every terminal on tail). A copy of the core drawn without the
+resistor dummies still matched the cell file that lists them. Check them in
+the extracted netlist instead, which lists two sky130_fd_pr__res_high_po_1p41
+with every terminal on vss.
