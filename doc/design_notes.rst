@@ -700,3 +700,30 @@ C_F's top-plate contact and the coupling to vint
    the plate (the generator's ccov of 20) only to shrink this extraction term,
    which a fuller contact would raise to about 9 fF without any change on
    silicon.
+
+Integrator core layout, lesser findings
+---------------------------------------
+
+Pair dummies off the units' rows
+   Magic's generator puts a device's origin at the middle of its gate poly,
+   which reaches out to the gate contacts, not at the middle of its diffusion. A unit with its gate contacts on top has its diffusion 0.18 um
+   below its origin, and the dummy, with its gate contact at the bottom, 0.18
+   um above. The dummies were shifted by 0.36 um to make up for this, but in
+   the wrong direction, so their diffusion sat 0.72 um off the units' own in
+   both rows. The shift now has the other sign, and the diffusion of every
+   device in a row spans the same 15 um in y.
+
+Dummies hidden from LVS
+   The degeneration dummies are resistors with both heads and the body on
+   vss, like the pair's dummies, whose terminals all sit on tail. The LVS
+   comparison of `signoff extract signoff/integrator_core.toml
+   integrator_core` drops such devices on both sides, so a copy of the core
+   drawn without the resistor dummies still matched the cell file that lists
+   them (76 devices on each side, with and without). The extracted netlist
+   does list the two resistors with every terminal on vss, and that is the
+   check used here.
+
+No room for the right-hand degeneration dummy
+   At the resistors' pitch of 2.7 um, a dummy right of xdegen_a would have
+   overlapped the sinks' outer diffusion. The two resistors moved 2.7 um to
+   the left, and the source lines grew by the same length on met2.
