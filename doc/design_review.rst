@@ -404,6 +404,12 @@ extraction unless the text says schematic.
      - The y gate's deep n-well on vcmd or none.
      - Belongs to the 1 pF range, which is not built yet.
 
+Of the lesser findings, ota_out now leaves the core beside vint, the input
+pair's dummies sit on the units' rows and the sink degeneration resistors have
+dummies (layout notes, core sign-off and frames at tt after each step). LVS
+does not compare dummies whose terminals share one net, which signoff/pending
+lists with its stand-in.
+
 Changes to the architecture
 ---------------------------
 

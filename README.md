@@ -84,8 +84,8 @@ fault, and core_pm (62.6, 67.2 and 57.8 deg at tt, ss_cold and ff_hot on the
 extraction). Four planted faults (two in circuits, one in the layout, one in
 the logic) each fail their check. `signoff/pending` lists each open item with
 its reason: two faults of the extraction tool with the checks that stand in
-for them, the leakage aims, the open gates of the post-amplifier and the
-sample-and-holds, and the core's lesser layout findings.
+for them, the leakage aims, and the open gates of the post-amplifier and the
+sample-and-holds.
 
 ![Three frames at typical](doc/frames_tt.png)
 
