@@ -300,10 +300,10 @@ the two CDS outputs were:
 The difference that remains is mostly the held-sample error, which the model
 takes from a sample-and-hold driven from 1 kohm.
 
-The model's noise parts at n = 10 and 10 kS/s below come from ``make
-model-records`` of 2026-12-23, with the earlier holds (C_H = 1 pF) and
-post-amplifier, and were not rerun (signoff/pending). The last three rows come
-from the clean-clone sign-off run.
+The model's noise parts at n = 10 and 10 kS/s below come from a ``make
+model-records`` run made before the holds grew to 4 pF and ota_post's body
+moved. doc/model_records.rst holds the rerun on the current design. The last
+three rows come from the clean-clone sign-off run.
 
 .. list-table::
    :header-rows: 1

@@ -335,8 +335,7 @@ extraction unless the text says schematic.
        in the same run and refers through it.
      - noise bench, noise_pa beside noise_nominal_pa. Met. On one basis the
        model's total and the estimate less the command source agree within
-       2% in the sign-off run (datasheet, "Channel model"); the model's
-       records wait for a rerun of make model-records (signoff/pending).
+       2% in the sign-off run (datasheet, "Channel model").
    * - T7
      - Supply rejection was never run.
      - medium
@@ -363,8 +362,8 @@ extraction unless the text says schematic.
        written from the sign-off report.
      - tests/test_model.py (C_S = x with C_amp = 0 equals C_S = 0 with
        C_amp = x, shot noise and offset by hand, model_agreement failing at
-       3%), tests/test_results.py. The model's records wait for a rerun of
-       make model-records (signoff/pending).
+       3%), tests/test_results.py, and make model-records rerun on the
+       current design (doc/model_records.rst).
    * - U1
      - Wells on one terminal of the post-amplifier's reset gate or of a
        sample gate forward-bias a junction while the gate is open.

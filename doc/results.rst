@@ -21,8 +21,8 @@ Sign-off verdict of that run: PASS.
      - met
    * - Nonlinearity over +-500 pA at n = 1, share of 500 pA full scale
      - at most 0.3 %
-     - 0.009 %
-     - 0.0027 %
+     - 0.0091 %
+     - 0.0026 %
      - 0.0686 %
      - schematic
      - met
@@ -35,16 +35,16 @@ Sign-off verdict of that run: PASS.
      - met
    * - Clamp offset, untrimmed, mean +- 3 sigma of mismatch
      - -8 to 8 mV
-     - -3.781 mV and 4.704 mV (3sigma of 30 samples)
+     - -2.964 mV and 2.965 mV (3sigma of 30 samples)
      - 
      - 
      - schematic
      - met
    * - Integrator phase margin in reset (unity feedback) with the sensor model
      - at least 55 deg
-     - 65.82 deg
-     - 70.41 deg
-     - 60.5 deg
+     - 65.88 deg
+     - 70.45 deg
+     - 60.57 deg
      - schematic
      - met
    * - Channel power, frame average
@@ -56,9 +56,9 @@ Sign-off verdict of that run: PASS.
      - met
    * - Channel model against transistors, CDS output for 100 pA at n = 1
      - at most 2 %
-     - 0.0216 %
-     - 0.0103 %
-     - 0.0398 %
+     - 0.0224 %
+     - 0.0098 %
+     - 0.04 %
      - schematic
      - met
    * - Input-referred noise at 10 kS/s with CDS, n = 10 (.noise estimate)
@@ -106,7 +106,7 @@ Sign-off verdict of that run: PASS.
    * - Bias current within 5% of final after the supply ramp
      - at most 20 us
      - 7.897 us
-     - 8.917 us
+     - 8.918 us
      - 6.925 us
      - schematic
      - met
@@ -140,7 +140,7 @@ Sign-off verdict of that run: PASS.
      - met
    * - Five frames at n = 10 (0, -50, -25, 25 and 50 pA), worst error of the recovered current, untrimmed C_F
      - at most 20 %
-     - 2.589 %
+     - 2.59 %
      - 14.28 %
      - 10.14 %
      - schematic
@@ -155,29 +155,29 @@ Sign-off verdict of that run: PASS.
    * - Nonlinearity over +-50 pA at n = 10, share of 50 pA full scale
      - at most 0.3 %
      - 0.0761 %
-     - 0.1798 %
-     - 0.2662 %
+     - 0.1802 %
+     - 0.2663 %
      - schematic
      - met
    * - Input-referred current of 10 mV peak on vdd at n = 10, worst over 10 Hz to 10 MHz with the CDS weight
      - at most 1 pA
      - 0.829 pA
-     - 0.9543 pA
+     - 0.9544 pA
      - 0.7108 pA
      - schematic
      - met
    * - 100 pA at n = 1 after a 30 pA frame at n = 10 and a 5 nA overload, change from the undisturbed 100 pA frame
      - at most 3 %
      - 0.0079 %
-     - 0.0057 %
-     - 0.0235 %
+     - 0.0054 %
+     - 0.023 %
      - schematic
      - met
    * - 100 pA at n = 1 in the first frame after power-up, rst_n released 200 us after the supply is up, change from the settled channel's frame
      - -1 to 1 %
-     - -0.0054 %
-     - 0.0045 %
-     - -0.0029 %
+     - -0.0047 %
+     - 0.0048 %
+     - -0.0033 %
      - schematic
      - met
    * - Offset between the two sample-and-hold stages referred to the input current at n = 1, mean +- 3 sigma of mismatch

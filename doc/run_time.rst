@@ -4,7 +4,10 @@ Run time
 The clean-clone run of ``.ci/run`` on 2026-12-23 (commit d222fd9, empty HOME,
 8 cores, nothing else running) took 19 min 6 s of wall time and 135 CPU
 minutes (8080 s user and 57 s system time from ``/usr/bin/time``). Both
-configurations ended in SIGNOFF PASS. The channel's sign-off runs with 16 jobs,
+configurations ended in SIGNOFF PASS. A second clean-clone run on commit
+d2f7216, with the core's lesser layout findings drawn, took 19 min 15 s and
+8057 s of user time, also with SIGNOFF PASS for both. The table comes from the
+first run. The channel's sign-off runs with 16 jobs,
 so the long benches share the cores from the start.
 
 The table gives the CPU minutes of each bench's ngspice processes at each
