@@ -47,7 +47,7 @@ sequencer-timing: $(SEQUENCER_RESULTS)/6_final.v
 # Join the core's schematic with its children for LVS
 lvs: $(BUILD)/lvs/integrator_core.spice
 
-$(BUILD)/lvs/integrator_core.spice: cells/ota_fc.spice cells/tswitch.spice cells/integrator_core.spice
+$(BUILD)/lvs/integrator_core.spice: cells/ota_fc.spice cells/tswitch.spice cells/range_switch.spice cells/integrator_core.spice
 	mkdir -p $(BUILD)/lvs
 	cat $^ > $@
 

@@ -1,6 +1,6 @@
 * Integrator core
 
-.subckt integrator_core in vint ota_out vcmd rst ib vdd vss
+.subckt integrator_core in vint ota_out vcmd rst range ib vdd vss
 
 * Clamp in at vcmd
 xota vcmd in ota_out ib vdd vss ota_fc
@@ -8,7 +8,17 @@ xota vcmd in ota_out ib vdd vss ota_fc
 * Feedback capacitor C_F, top plate on in
 xcf in vint sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF at tt
 
-* Reset switch across C_F
+* Range capacitor C_X, four units of C_F's size, top plates on y
+* The units are drawn round C_F, so that the 5 to 1 ratio is common-centroid.
+xcx_a y x sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 800 fF in all, 1 pF range with C_F
+xcx_b y x sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcx_c y x sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcx_d y x sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* Switch C_X across C_F, or park both plates at vcmd
+xrange in vint y x vcmd range vdd vss range_switch
+
+* Reset switch across C_F and C_X
 xreset in vint vcmd rst vdd vss tswitch
 
 * Load vint, four 750 fF units

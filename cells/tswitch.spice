@@ -53,8 +53,6 @@ xhold_tp hold_n hold_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 a
 * isolated by a deep n-well at vdd), so every junction on in sees only in - mid, the clamp offset.
 xinner_n in series_n mid mid sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, no body effect with the well on mid, R_on under 4 kohm at ss_cold
 xinner_p in series_p mid mid sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ conducts at the top of the vcmd range
-xdummy_n in series_p in mid sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinner_n, cancels its channel charge
-xdummy_p in series_n in mid sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ half of xinner_p
 
 * Outer gate, mid to vint
 xouter_n mid series_n vint vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for VGS of 0.9 V at ss_cold, about 1.5 kohm
