@@ -2,6 +2,7 @@
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
+.include cells/range_switch.spice
 .include cells/tgate.spice
 .include cells/ota_miller.spice
 .include cells/ota_post.spice
@@ -17,7 +18,7 @@
 .option reltol=1e-4
 
 * channel and its loads
-xdut in vcmd clk rst_n gain10 vi vf valid vdd 0 headstage
+xdut in vcmd clk rst_n gain10 range1p vi vf valid vdd 0 headstage
 cvi vi 0 2p
 cvf vf 0 2p
 cvalid valid 0 10f

@@ -2,11 +2,12 @@
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
+.include cells/range_switch.spice
 .include cells/integrator_core.spice
 .include benches/sensor.spice
 
 * core in reset, loop opened at ota_out
-xcore in vint ota_out vcmd rst ib vdd 0 integrator_core
+xcore in vint ota_out vcmd rst range ib vdd 0 integrator_core
 
 * Load vint with the post-amplifier's input, 1 pF of MIM
 xpostin vint 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -28,9 +29,12 @@ vcmdsrc vcmds 0 {vcmd_dc}
 rcmd vcmds vcmd 1k
 xdvcmd vcmd 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
-* reset asserted through 1 kohm
+* reset asserted and range set per case, through 1 kohm
+.param range_level=0
 vrst rsts 0 {vdd}
 rrst rsts rst 1k
+vrange ranges 0 {range_level*vdd}
+rrange ranges range 1k
 
 * Steer .op to the conducting bias state
 .nodeset v(xbias.core)=0.6
@@ -42,28 +46,38 @@ is 0 cell dc 0
 .control
 set num_threads=1
 
-* Check the operating point
-op
-let clamp = v(in) - v(vcmd)
-let settle = v(vint) - v(vcmd)
-echo "in - vcmd $&clamp V, vint - vcmd $&settle V"
-if abs(clamp) > 0.02 or abs(settle) > 0.02
-  echo "core_loop: operating point out of range, no figure"
-  quit 1
+* Both ranges, 200 fF first
+compose range_of values 0 1
+let index = 0
+foreach setting reset reset_1p
+  let level = range_of[index]
+  alterparam range_level = $&level
+  reset
+
+  * Check the operating point
+  op
+  let clamp = v(in) - v(vcmd)
+  let settle = v(vint) - v(vcmd)
+  echo "$setting: in - vcmd $&clamp V, vint - vcmd $&settle V"
+  if abs(clamp) > 0.02 or abs(settle) > 0.02
+    echo "core_loop: operating point out of range, no figure"
+    quit 1
+  end
+
+  * Inject voltage, then current
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 40 1 1g
+  set voltage_run = $curplot
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 40 1 1g
+
+  * Keep both runs for the margin
+  let v1 = {$voltage_run}.v(vint)
+  let i1 = {$voltage_run}.i(vprobe)
+  wrdata loop_{$setting}.txt v1 i1 v(vint) i(vprobe)
+  let index = index + 1
 end
-
-* Inject voltage, then current
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 1 1g
-set voltage_run = $curplot
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1 1g
-
-* Keep both runs for the margin
-let v1 = {$voltage_run}.v(vint)
-let i1 = {$voltage_run}.i(vprobe)
-wrdata loop_reset.txt v1 i1 v(vint) i(vprobe)
 .endc
 .end

@@ -9,6 +9,10 @@
 vgain gains 0 0
 rgain gains gain10 1k
 
+* 200 fF range
+vrange ranges 0 0
+rrange ranges range1p 1k
+
 * cell current, stepped in each frame's reset cycle
 is 0 cell pwl(0 0 {t0+frame+2.5u} 0 {t0+frame+2.51u} 100p {t0+2*frame+2.5u} 100p {t0+2*frame+2.51u} -300p)
 

@@ -9,6 +9,10 @@
 vgain gains 0 {vdd}
 rgain gains gain10 1k
 
+* 200 fF range
+vrange ranges 0 0
+rrange ranges range1p 1k
+
 * cell current, stepped in each frame's reset cycle
 is 0 cell pwl(0 0 {t0+frame+2.5u} 0 {t0+frame+2.51u} -50p {t0+2*frame+2.5u} -50p {t0+2*frame+2.51u} -25p
 + {t0+3*frame+2.5u} -25p {t0+3*frame+2.51u} 25p {t0+4*frame+2.5u} 25p {t0+4*frame+2.51u} 50p)

@@ -2,6 +2,7 @@
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
+.include cells/range_switch.spice
 .include cells/tgate.spice
 .include cells/ota_miller.spice
 .include cells/ota_post.spice
@@ -9,12 +10,13 @@
 .include cells/postamp.spice
 .include benches/sensor.spice
 
-* gain level as a fraction of vdd, set for each case
+* gain and range levels as fractions of vdd, set for each case
 .param gain_level=0
+.param range_level=0
 
 * core and post-amplifier as at the top level, loop opened at ota_out
 xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
-xcore in vint ota_out vcmd rst ibfc vdd 0 integrator_core
+xcore in vint ota_out vcmd rst range ibfc vdd 0 integrator_core
 xpost vint vpost vpost sum vref rstpost gain ibpa vdd 0 postamp
 xdvcmd vcmd 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xdvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
@@ -35,13 +37,15 @@ vsup vdd 0 {vdd}
 vcmdsrc vcmds 0 {vcmd_dc}
 rcmd vcmds vcmd 1k
 
-* both stages in reset, gain set per case, through 1 kohm
+* both stages in reset, gain and range set per case, through 1 kohm
 vrst rsts 0 {vdd}
 rrst rsts rst 1k
 vrstpost rstposts 0 {vdd}
 rrstpost rstposts rstpost 1k
 vgain gains 0 {gain_level*vdd}
 rgain gains gain 1k
+vrange ranges 0 {range_level*vdd}
+rrange ranges range 1k
 
 * sensor with no cell current, bath at the command voltage
 xsensor in cell vcmds sensor
@@ -52,13 +56,16 @@ is 0 cell dc 0
 
 .control
 set num_threads=1
-let gain_of = vector(2)
-compose gain_of values 0 1
+compose gain_of values 0 1 0 1
+compose range_of values 0 0 1 1
 let index = 0
 
-foreach setting n1 n10
+* Both gains in the 200 fF range, then in the 1 pF range
+foreach setting n1 n10 n1_1p n10_1p
   let level = gain_of[index]
   alterparam gain_level = $&level
+  let level = range_of[index]
+  alterparam range_level = $&level
   reset
 
   * Check the operating point

@@ -2,11 +2,12 @@
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
+.include cells/range_switch.spice
 .include cells/integrator_core.spice
 
 * core in the integration phase, its output on vint as at the top level
 xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
-xcore in vint vint vcmd rst ibfc vdd 0 integrator_core
+xcore in vint vint vcmd rst 0 ibfc vdd 0 integrator_core
 
 * Load the unused bias outputs with their amplifiers' reference diodes
 xloadpa ibpa ibpa vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58

@@ -16,6 +16,10 @@
 vgain gains 0 0
 rgain gains gain10 1k
 
+* 200 fF range
+vrange ranges 0 0
+rrange ranges range1p 1k
+
 * cell current, on from the start so that the sensor has settled
 is 0 cell dc {cell_current}
 

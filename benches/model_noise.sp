@@ -2,6 +2,7 @@
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
+.include cells/range_switch.spice
 .include cells/integrator_core.spice
 .include benches/sensor.spice
 
@@ -9,7 +10,7 @@
 
 * core in the integration phase with the sensor, the post-amplifier's input on vint
 xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
-xcore in vint vint vcmd rst ibfc vdd 0 integrator_core
+xcore in vint vint vcmd rst 0 ibfc vdd 0 integrator_core
 xpostload vint 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C1, 1 pF
 cwin in 0 5f
 

@@ -2,6 +2,7 @@
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
+.include cells/range_switch.spice
 .include cells/tgate.spice
 .include cells/ota_miller.spice
 .include cells/ota_post.spice
@@ -16,7 +17,7 @@
 
 * channel blocks wired as in the transient, the clamp input behind the source
 xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
-xcore in vint vint vclamp rst ibfc vdd 0 integrator_core
+xcore in vint vint vclamp rst 0 ibfc vdd 0 integrator_core
 xpost vint vpost vpost sum vref rstpost gain ibpa vdd 0 postamp
 xshi vpost vi vi trki ibsi vdd 0 sample_hold
 xshf vpost vf vf trkf ibsf vdd 0 sample_hold

@@ -2,6 +2,7 @@
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
+.include cells/range_switch.spice
 .include cells/integrator_core.spice
 
 * bias generator into a replica of the amplifier's reference diode, the other outputs on theirs
@@ -15,7 +16,7 @@ xdvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * Core's amplifier as a follower on in, vint and ota_out together, reset open
 * A silent sink carries the generator's current, so the figure holds the amplifier's noise alone.
-xcore out out out vclamp rst ib vdd 0 integrator_core
+xcore out out out vclamp rst 0 ib vdd 0 integrator_core
 isink ib 0 dc 10u
 vrst rst 0 0
 

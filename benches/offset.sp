@@ -2,6 +2,7 @@
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
+.include cells/range_switch.spice
 .include cells/tgate.spice
 .include cells/ota_miller.spice
 .include cells/ota_post.spice
@@ -11,7 +12,7 @@
 
 * core in reset, loop closed as at the top level, post-amplifier as its load
 xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
-xcore in vint vint vcmd rst ibfc vdd 0 integrator_core
+xcore in vint vint vcmd rst 0 ibfc vdd 0 integrator_core
 xpost vint vpost vpost sum vref rstpost gain ibpa vdd 0 postamp
 xdvcmd vcmd 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xdvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

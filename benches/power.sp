@@ -4,6 +4,10 @@
 * gain 1 at 100 pA
 vgain gains 0 0
 rgain gains gain10 1k
+
+* 200 fF range
+vrange ranges 0 0
+rrange ranges range1p 1k
 is 0 cell 100p
 
 .control

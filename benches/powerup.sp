@@ -2,6 +2,7 @@
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
+.include cells/range_switch.spice
 .include cells/tgate.spice
 .include cells/ota_miller.spice
 .include cells/ota_post.spice
@@ -28,7 +29,7 @@
 .param t0={release + 3u}
 
 * channel and its loads
-xdut in vcmd clk rst_n gain10 vi vf valid vdd 0 headstage
+xdut in vcmd clk rst_n gain10 range1p vi vf valid vdd 0 headstage
 cvi vi 0 2p
 cvf vf 0 2p
 cvalid valid 0 10f
@@ -48,6 +49,10 @@ rrst rsts rst_n 1k
 * gain 1
 vgain gains 0 0
 rgain gains gain10 1k
+
+* 200 fF range
+vrange ranges 0 0
+rrange ranges range1p 1k
 
 * sensor, bath at ground; 100 pA from the first frame's reset cycle
 xsensor in cell 0 sensor

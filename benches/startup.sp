@@ -2,6 +2,7 @@
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
+.include cells/range_switch.spice
 .include cells/integrator_core.spice
 .include cells/ota_miller.spice
 .include cells/ota_post.spice
@@ -12,7 +13,7 @@ xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
 
 * Load each output with its amplifier: the integrator core in reset, the others as followers
 * The 0 V sources measure the current that each amplifier's reference diode sends into its sink.
-xcore in vint vint vcmd vdd loadfc vdd 0 integrator_core
+xcore in vint vint vcmd vdd 0 loadfc vdd 0 integrator_core
 vsensefc loadfc ibfc 0
 .param vcmd_dc=0.7
 vcmd vcmd 0 dc {vcmd_dc}

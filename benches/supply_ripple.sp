@@ -10,6 +10,10 @@
 vgain gains 0 {vdd}
 rgain gains gain10 1k
 
+* 200 fF range
+vrange ranges 0 0
+rrange ranges range1p 1k
+
 * cell current, stepped in the second frame's reset cycle
 is 0 cell pwl(0 0 {t0+frame+2.5u} 0 {t0+frame+2.51u} 25p)
 
