@@ -12,6 +12,8 @@ from deltacharge import cds, wrdata
 # wrdata column order written by the frames and linearity benches
 SIGNALS = ("vi", "vf", "valid", "trk_i", "trk_f")
 FULL_SCALE = 500e-12
+# C_F of each range, selected by range1p
+RANGE_C_F = {0: 200e-15, 1: 1e-12}
 MIN_WINDOW = 2e-6
 # An in-range frame read this far from its current is out of order or read at the wrong gain.
 # The bound is twice C_F's tolerance of about 15%, so the untrimmed channel passes at every corner.
@@ -164,6 +166,25 @@ def gain_list(text):
     return values
 
 
+def range_list(text):
+    """Parse a comma-separated list of range1p levels."""
+    try:
+        values = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of ranges: {text!r}") from None
+    if any(value not in RANGE_C_F for value in values):
+        raise argparse.ArgumentTypeError(f"ranges must be 0 or 1: {text!r}")
+    return values
+
+
+def select(ranges, wanted, *lists):
+    """Return each list cut to the frames taken in range wanted."""
+    index = [k for k, value in enumerate(ranges) if value == wanted]
+    if not index:
+        raise ValueError(f"no frame is taken with range1p = {wanted}")
+    return [[values[k] for k in index] for values in lists]
+
+
 def write_record(frames, path):
     """Write frames in the CDS reader's record format."""
     with open(path, "w") as handle:
@@ -182,6 +203,10 @@ def main(argv=None):
     parser.add_argument("-n", "--gain", type=int, default=1, choices=(1, 10))
     parser.add_argument("--gains", type=gain_list, help="gain of each frame, comma-separated, in place of -n")
     parser.add_argument("--full-scale", type=float, default=FULL_SCALE, help="full scale of inl_pct in A")
+    parser.add_argument("--ranges", type=range_list,
+                        help="range1p of each frame, comma-separated; error and inl then take the frames of "
+                             "--judged-range, and recovery the frames of the last frame's range")
+    parser.add_argument("--judged-range", type=int, choices=tuple(RANGE_C_F), default=1)
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -195,20 +220,35 @@ def main(argv=None):
         gains = args.gains if args.gains else [args.gain] * len(records)
         if len(gains) != len(records):
             raise ValueError(f"{len(records)} frames recovered, {len(gains)} gains given")
-        currents = [cds.current(frame, gain) for frame, gain in zip(records, gains)]
-        for index, (value, want, gain) in enumerate(zip(currents, args.expect, gains)):
-            print(f"frame {index}: {value * 1e12:.3f} pA at n = {gain} for {want * 1e12:.1f} pA", flush=True)
+        ranges = args.ranges if args.ranges else [0] * len(records)
+        if len(ranges) != len(records):
+            raise ValueError(f"{len(records)} frames recovered, {len(ranges)} ranges given")
+        currents = [cds.current(frame, gain, c_f=RANGE_C_F[level])
+                    for frame, gain, level in zip(records, gains, ranges)]
+        for index, (value, want, gain, level) in enumerate(zip(currents, args.expect, gains, ranges)):
+            print(f"frame {index}: {value * 1e12:.3f} pA at n = {gain}, C_F = {RANGE_C_F[level] * 1e15:.0f} fF, "
+                  f"for {want * 1e12:.1f} pA", flush=True)
+        if len(args.expect) != len(currents):
+            raise ValueError(f"{len(currents)} frames recovered, {len(args.expect)} expected")
+
+        # Judge the frames of one range where the run changes range
+        judged = [currents, args.expect, gains]
+        last = judged
+        if args.ranges:
+            judged = select(ranges, args.judged_range, *judged)
+            last = select(ranges, ranges[-1], *last)
+
         # Work out every figure before printing any, so that a refusal prints none
         results = []
         for figure in dict.fromkeys(args.figures):
             if figure == "error":
-                results.append(("error_pct", frame_error(currents, args.expect)))
+                results.append(("error_pct", frame_error(judged[0], judged[1])))
             elif figure == "zero":
-                results.append(("zero_frame_pa", zero_frame(currents, args.expect) * 1e12))
+                results.append(("zero_frame_pa", zero_frame(judged[0], judged[1]) * 1e12))
             elif figure == "inl":
-                results.append(("inl_pct", nonlinearity(currents, args.expect, args.full_scale)))
+                results.append(("inl_pct", nonlinearity(judged[0], judged[1], args.full_scale)))
             else:
-                results.append(("recovery_pct", recovery(currents, args.expect, gains)))
+                results.append(("recovery_pct", recovery(*last)))
         for name, value in results:
             print(f"{name} = {value:.4f}")
     except (OSError, ValueError) as error:

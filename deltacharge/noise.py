@@ -133,7 +133,7 @@ def command_share(total, command):
     return freq, command_density
 
 
-def estimate(folder, gain, temperature_c):
+def estimate(folder, gain, temperature_c, c_f=cds.C_F):
     """Return the input-referred rms noise of each part of the estimate, in A."""
     freq, transfer = read_transfer(folder / "noise_transfer.txt")
     ratio = charge_ratio(freq, transfer)
@@ -167,7 +167,7 @@ def estimate(folder, gain, temperature_c):
     # Twice the command source's density is four times its power
     doubled = refer(powers["int"] + 3 * powers["cmd"], ratio)
     result["cmd2x"] = combine(doubled, result["sample"], result["sample"])
-    nominal = [input_current(powers[name], gain) for name in ("int", "sample", "sample")]
+    nominal = [input_current(powers[name], gain, c_f) for name in ("int", "sample", "sample")]
     result["nominal"] = combine(*nominal)
     result["ratio"] = ratio
     return result
@@ -176,14 +176,17 @@ def estimate(folder, gain, temperature_c):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-n", "--gain", type=int, default=10, choices=(1, 10))
+    parser.add_argument("--cf", type=float, default=cds.C_F, help="nominal C_F of the range in F")
     args = parser.parse_args(argv)
+    if not args.cf > 0:
+        parser.error(f"C_F must be positive, not {args.cf:g} F")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading spectra in {folder}", flush=True)
     if "SIGNOFF_TEMP" not in os.environ:
         print("error: SIGNOFF_TEMP is not set, so the sample's kT/C_H has no temperature", file=sys.stderr)
         return 1
     try:
-        result = estimate(folder, args.gain, float(os.environ["SIGNOFF_TEMP"]))
+        result = estimate(folder, args.gain, float(os.environ["SIGNOFF_TEMP"]), args.cf)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -191,7 +194,7 @@ def main(argv=None):
     print("note: noise_pa is the integration phase and the two held samples; noise_reset_pa is what CDS removes, "
           "and noise_sum_pa adds both phases as Kim et al. do")
     print(f"note: noise_pa is referred through the transfer measured at the corner; noise_nominal_pa through "
-          f"C_F = {cds.C_F * 1e15:.0f} fF and n = {args.gain}")
+          f"C_F = {args.cf * 1e15:.0f} fF and n = {args.gain}")
     print("note: noise_cmd_pa is the command source's share of noise_pa, and noise_cmd2x_pa is noise_pa "
           "with that source's density doubled")
     print(f"noise_cf_per_n_ff = {result['ratio'] * 1e15:.4f}")

@@ -104,9 +104,12 @@ def main_transient(folder, gain, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-n", "--gain", type=int, default=10, choices=(1, 10))
+    parser.add_argument("--cf", type=float, default=cds.C_F, help="nominal C_F of the range in F")
     parser.add_argument("--transient", action="store_true",
                         help="read the transient pair of supply_ripple.sp instead of the .ac transfers")
     args = parser.parse_args(argv)
+    if not args.cf > 0:
+        parser.error(f"C_F must be positive, not {args.cf:g} F")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if args.transient:
         try:
@@ -135,7 +138,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    nominal = args.gain * cds.DT / cds.C_F
+    nominal = args.gain * cds.DT / args.cf
     print(f"note: referred through the measured CDS gain, {gain * 1e-12 * 1e3:.3f} mV/pA "
           f"({gain / nominal * 100:.1f}% of the nominal n dt / C_F)")
     print(f"note: the ripple is {RIPPLE * 1e3:.0f} mV peak on vdd, and ripple_pa is the worst peak input current over "

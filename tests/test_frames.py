@@ -16,23 +16,33 @@ VDD = 1.8
 FRAME = 100e-6
 
 
-def synthetic(currents, start=10e-6, swap_holds=False, swap_samples=False, gains=None):
+def synthetic(currents, start=10e-6, swap_holds=False, swap_samples=False, gains=None, capacitances=None):
     """Waveforms of an ideal channel: V_f - V_i = n I dt / C_F, valid in cycles 19, 0 and 1."""
     gains = gains or [1] * len(currents)
-    time = np.arange(0, start + len(currents) * FRAME + 12e-6, 0.1e-6)
+    capacitances = capacitances or [cds.C_F] * len(currents)
+    step = 0.1e-6
+    sample = np.arange(round((start + len(currents) * FRAME + 12e-6) / step))
+    time = sample * step
     vi = np.full_like(time, 0.5)
     vf = np.full_like(time, 0.5)
     valid = np.zeros_like(time)
     trk_i = np.zeros_like(time)
     trk_f = np.zeros_like(time)
+
+    # Start every level on the first sample at or after its edge, free of rounding in a long run
+    def first(edge):
+        return np.ceil(edge / step - 1e-6)
+
+    def window(begin, end):
+        return (sample >= first(begin)) & (sample < first(end))
+
     for index, value in enumerate(currents):
         base = start + index * FRAME
-        trk_i[(time >= base + 10e-6) & (time < base + 15e-6)] = VDD
-        trk_f[(time >= base + 90e-6) & (time < base + 95e-6)] = VDD
-        valid[(time >= base + 95e-6) & (time < base + 110e-6)] = VDD
-        later = time >= base + 15e-6
-        vi[later] = 0.45
-        vf[time >= base + 95e-6] = 0.45 + gains[index] * value * cds.DT / cds.C_F
+        trk_i[window(base + 10e-6, base + 15e-6)] = VDD
+        trk_f[window(base + 90e-6, base + 95e-6)] = VDD
+        valid[window(base + 95e-6, base + 110e-6)] = VDD
+        vi[sample >= first(base + 15e-6)] = 0.45
+        vf[sample >= first(base + 95e-6)] = 0.45 + gains[index] * value * cds.DT / capacitances[index]
     if swap_holds:
         trk_i, trk_f = trk_f, trk_i
     if swap_samples:
@@ -256,3 +266,88 @@ def test_zero_frame_needs_a_zero_first_frame():
         frames.zero_frame([1e-12, 2e-12], [1e-12, 2e-12])
     with pytest.raises(ValueError):
         frames.zero_frame([1e-12], [0, 1e-12])
+
+
+# Range change: two frames at 200 fF, five at 1 pF, the last at 200 fF again
+RANGE_EXPECT = [0, 100e-12, 0, 1.25e-9, -1.25e-9, 2.5e-9, -2.5e-9, 100e-12]
+RANGES = [0, 0, 1, 1, 1, 1, 1, 0]
+RANGE_ARGUMENTS = ["error", "inl", "recovery", "--expect=" + ",".join(f"{value:g}" for value in RANGE_EXPECT),
+                   "--ranges=" + ",".join(str(value) for value in RANGES), "--full-scale=2.5e-9"]
+
+
+def range_waves(folder, monkeypatch, readings=None, ranges=None):
+    """Write a range-change run whose frames read the given currents at each frame's own C_F."""
+    readings = readings or RANGE_EXPECT
+    capacitances = [frames.RANGE_C_F[level] for level in (ranges or RANGES)]
+    write_waves(folder, synthetic(readings, capacitances=capacitances))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def printed(output, name):
+    return float(next(line for line in output.splitlines() if line.startswith(f"{name} = ")).split("=")[1])
+
+
+def test_range_change_reads_each_range_at_its_own_capacitance(tmp_path, monkeypatch, capsys):
+    range_waves(tmp_path, monkeypatch)
+    assert frames.main(RANGE_ARGUMENTS) == 0
+    output = capsys.readouterr().out
+    assert printed(output, "error_pct") < 0.2
+    assert printed(output, "inl_pct") < 0.02
+    assert printed(output, "recovery_pct") < 0.2
+
+
+def test_range_change_read_at_the_wrong_capacitance_fails_the_error(tmp_path, monkeypatch, capsys):
+    # The 1 pF frames were taken with C_F = 200 fF, so the reader at 1 pF reads five times the current
+    range_waves(tmp_path, monkeypatch, ranges=[0] * 8)
+    assert frames.main(RANGE_ARGUMENTS) == 0
+    assert printed(capsys.readouterr().out, "error_pct") == pytest.approx(400, rel=1e-2)
+
+
+def test_range_error_judges_only_the_one_picofarad_frames(tmp_path, monkeypatch, capsys):
+    # A 200 fF frame 10% off moves recovery, never the 1 pF error
+    readings = list(RANGE_EXPECT)
+    readings[-1] = 110e-12
+    range_waves(tmp_path, monkeypatch, readings=readings)
+    assert frames.main(RANGE_ARGUMENTS) == 0
+    output = capsys.readouterr().out
+    assert printed(output, "error_pct") < 0.2
+    assert printed(output, "recovery_pct") == pytest.approx(10, abs=0.2)
+
+
+def test_range_error_picks_the_worst_frame_in_either_order(tmp_path, monkeypatch, capsys):
+    for worst in (3, 6):
+        readings = list(RANGE_EXPECT)
+        readings[worst] *= 1.05
+        range_waves(tmp_path, monkeypatch, readings=readings)
+        assert frames.main(RANGE_ARGUMENTS) == 0
+        assert printed(capsys.readouterr().out, "error_pct") == pytest.approx(5, abs=0.2)
+
+
+def test_range_inl_is_a_share_of_the_one_picofarad_full_scale(tmp_path, monkeypatch, capsys):
+    # A 5 pA bow on the zero-current 1 pF frame is 0.2% of 2.5 nA less its share of the fit
+    readings = list(RANGE_EXPECT)
+    readings[2] = 5e-12
+    range_waves(tmp_path, monkeypatch, readings=readings)
+    assert frames.main(RANGE_ARGUMENTS) == 0
+    inl = printed(capsys.readouterr().out, "inl_pct")
+    assert inl == pytest.approx(0.2 * 4 / 5, rel=0.05)
+
+
+def test_range_list_of_the_wrong_length_fails(tmp_path, monkeypatch):
+    range_waves(tmp_path, monkeypatch)
+    arguments = RANGE_ARGUMENTS[:-2] + ["--ranges=0,0,1,1,1,1,1", "--full-scale=2.5e-9"]
+    assert frames.main(arguments) == 1
+
+
+def test_range_list_refuses_a_garbled_level():
+    with pytest.raises(argparse.ArgumentTypeError):
+        frames.range_list("0,2,1")
+    with pytest.raises(argparse.ArgumentTypeError):
+        frames.range_list("0,one")
+
+
+def test_range_with_no_frame_in_the_judged_range_fails(tmp_path, monkeypatch):
+    range_waves(tmp_path, monkeypatch, ranges=[0] * 8)
+    arguments = RANGE_ARGUMENTS[:-2] + ["--ranges=" + ",".join(["0"] * 8), "--full-scale=2.5e-9"]
+    assert frames.main(arguments) == 1

@@ -273,3 +273,24 @@ def test_post_script_fails_on_a_garbled_or_swept_transfer(tmp_path, monkeypatch)
     assert noise.main([]) == 1
     (tmp_path / "noise_transfer.txt").write_text("2000 0 garbled\n")
     assert noise.main([]) == 1
+
+
+def test_post_script_refers_the_nominal_figure_through_the_range_capacitance(tmp_path, monkeypatch, capsys):
+    write_case(tmp_path, {"int": 2e-6, "reset": 1e-6})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main(["-n", "10"]) == 0
+    narrow = figures_of(capsys.readouterr().out)
+    assert noise.main(["-n", "10", "--cf", "1e-12"]) == 0
+    wide = figures_of(capsys.readouterr().out)
+    # Five times the capacitance refers five times the current; the measured transfer is unchanged
+    assert wide["noise_nominal_pa"] == pytest.approx(5 * narrow["noise_nominal_pa"], rel=1e-6)
+    assert wide["noise_pa"] == pytest.approx(narrow["noise_pa"], rel=1e-9)
+
+
+def test_post_script_refuses_a_capacitance_that_is_not_positive(tmp_path, monkeypatch):
+    write_case(tmp_path, {"int": 2e-6, "reset": 1e-6})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit):
+        noise.main(["-n", "10", "--cf", "0"])

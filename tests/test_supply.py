@@ -126,3 +126,20 @@ def test_transient_difference_by_hand():
     assert added == pytest.approx(-0.25e-12, rel=1e-6)
     with pytest.raises(ValueError):
         supply.transient_current(clean, rippled[:1], 10)
+
+
+def test_post_script_states_the_nominal_gain_of_the_range(tmp_path, monkeypatch, capsys):
+    # The 1 pF range's nominal n dt / C_F is a fifth of the 200 fF range's
+    write_case(tmp_path, [0.05, 0.1, 0.02], [0, 0, 0], ideal_transimpedance())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert supply.main(["-n", "10"]) == 0
+    assert "(100.0% of the nominal n dt / C_F)" in capsys.readouterr().out
+    assert supply.main(["-n", "10", "--cf", "1e-12"]) == 0
+    assert "(500.0% of the nominal n dt / C_F)" in capsys.readouterr().out
+
+
+def test_post_script_refuses_a_capacitance_that_is_not_positive(tmp_path, monkeypatch):
+    write_case(tmp_path, [0.05, 0.1, 0.02], [0, 0, 0], ideal_transimpedance())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        supply.main(["-n", "10", "--cf", "-1e-12"])
