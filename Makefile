@@ -19,7 +19,7 @@ SEQUENCER_RESULTS := $(SEQUENCER_FLOW)/results/sky130hd/sequencer/base
 SEQUENCER_SOURCES := rtl/sequencer.sv flow/sequencer/config.mk flow/sequencer/constraint.sdc
 SEQUENCER_ORFS = cd $(SEQUENCER_WORK) && TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(abspath flow/sequencer/config.mk) WORK_HOME=$(SEQUENCER_WORK) NUM_CORES=2
-SEQUENCER_PORTS := clk rst_n gain10 rst_int rst_post gain trk_i trk_f valid
+SEQUENCER_PORTS := clk rst_n gain10 range1p rst_int rst_post gain range trk_i trk_f valid
 
 .PHONY: sequencer-timing
 

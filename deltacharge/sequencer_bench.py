@@ -54,6 +54,12 @@ def run_bench(bench, source, folder, rtl=RTL):
     if compiled.returncode != 0 or not image.is_file():
         raise BenchError(f"{bench} did not compile:\n{compiled.stdout.strip()}")
 
+    # Refuse an input that the bench leaves floating
+    # iverilog only warns, and the floating input would leave its rule untested.
+    floating = [line.strip() for line in compiled.stdout.splitlines() if "dangling input port" in line]
+    if floating:
+        raise BenchError(f"{bench} leaves an input of the sequencer floating:\n" + "\n".join(floating))
+
     try:
         simulated = subprocess.run(["vvp", "-n", str(image)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                    text=True, timeout=SIMULATION_TIMEOUT_S)

@@ -8,6 +8,69 @@ benches of the channel's configuration check it. sequencer_bench simulates the
 RTL in Icarus, and sequencer_flow times the routed block and counts its routing
 violations.
 
+Ports
+-----
+
+The ports are listed in the order of the module and of the converted
+subcircuit, which appends vdd and vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 200 kHz frame clock
+   * - rst_n
+     - input
+     - Reset, active low, asserted at once and released on clk
+   * - gain10
+     - input
+     - Gain select, 0 for n = 1 and 1 for n = 10
+   * - range1p
+     - input
+     - Range select, 0 for C_F = 200 fF and 1 for C_F = 1 pF
+   * - rst_int
+     - output
+     - Integrator reset, high in cycle 0
+   * - rst_post
+     - output
+     - Post-amplifier reset, high in cycles 0 and 1
+   * - gain
+     - output
+     - Registered gain10, to the post-amplifier's gain switches
+   * - range
+     - output
+     - Registered range1p, to the core's range gates
+   * - trk_i
+     - output
+     - S/H i tracks in cycle 2
+   * - trk_f
+     - output
+     - S/H f tracks in cycle 18
+   * - valid
+     - output
+     - High in cycles 19, 0 and 1 once a V_f has been held since the last reset
+
+The gain and range bits
+-----------------------
+
+gain and range are loaded together, from gain10 and range1p, on every rising
+edge while rst_n is low and on the edge that ends cycle 0. Both flip-flops
+share one enable. On the edge that ends cycle 0, rst_int falls and rst_post
+stays high, so a new range takes effect on the same edge on which the
+integrator leaves reset, and a new gain while the post-amplifier is still in
+reset. A change of either input in cycles 1 to 19 waits for the end of the next
+cycle 0.
+
+Neither bit has an asynchronous clear, because a clear at the assertion of
+rst_n would change it on the same instant as both resets rise. rst_n enters
+the load condition directly, so both bits are known from the first rising edge
+in reset. range drives the core's range gates through the core's own local
+inverters, and the flow leaves it unbuffered like the other outputs.
+
 Self-checking bench
 -------------------
 
@@ -25,6 +88,10 @@ The bench checks these rules:
 - gain follows gain10 only when loaded on the rising edge that ends cycle 0, or
   on an edge while rst_n is low. A change of gain10 in any other cycle waits
   for the next frame.
+- range follows range1p under the same rule, on the same edges as gain.
+- Apart from the model, range may change only between two samples of which the
+  first saw both rst_int and rst_post high, and gain only where that sample saw
+  rst_post high.
 - When rst_n falls, the outputs return to cycle 0 at once, with both resets
   high and trk_i, trk_f and valid low. The bench also checks them 1 ns after
   each assertion.
@@ -34,13 +101,22 @@ The bench checks these rules:
   at the end of cycle 18 since the last reset. After every release, including
   one after a reset in mid-frame, valid stays low until that first hold.
 
-The directed part asserts rst_n in cycles 19, 1 and 18, in both clock phases,
-and as a 0.5 us pulse between two edges. A random part of 6000 cycles follows,
-in which gain10 toggles in a quarter of the cycles and rst_n is pulsed in about
-one cycle in 200. The seed is fixed at 1, and you can give another with
-``+seed=N``. The bench counts the valid samples, gain loads, held gain changes,
-mid-frame resets and releases that it met, and fails if a rule went
-unexercised.
+The directed part changes gain10 and range1p in reset, together and apart,
+toggles range1p once in every cycle of one frame, in slots of both clock
+phases, and then changes the range between frames with gain10 and without it.
+It asserts rst_n in cycles 19, 1 and 18, in both clock phases, and as a 0.5 us
+pulse between two edges, and once in cycle 12 with a change of range1p pending
+from cycle 10, which the reset then loads. A random part of 6000 cycles
+follows, in which gain10 and range1p each toggle in a quarter of the cycles and
+rst_n is pulsed in about one cycle in 200. The seed is fixed at 1, and you can
+give another with ``+seed=N``.
+
+The bench counts the valid samples, gain loads, held gain changes, mid-frame
+resets and releases, the range loads (and those in reset), the held range
+changes, and the loads that change both bits, only the range and only the gain.
+It also records the cycles in which range1p moved and those in which a move was
+held. It fails if a count is zero, if range1p did not move in each of the 20
+cycles, or if a move was not held in each of cycles 1 to 19.
 
 Note that a single-stage release (active_n taken from the first stage) behaves
 the same in a simulation without delays. Only the flow's timing sees the
@@ -52,6 +128,7 @@ Reset test
 
 benches/sequencer/sequencer_reset_tb.sv powers the sequencer up three times,
 with every flip-flop at x, and checks every 100 ns that no output is x or z.
+gain10 and range1p toggle on periods of their own throughout.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +146,8 @@ with every flip-flop at x, and checks every 100 ns that no output is x or z.
      - x, then low at 100 ns
      - rising
 
-gain must be known from the first rising edge, and the other outputs from the
-fall of rst_n. A level held low from time zero gives the simulator no edge, so
+gain and range must be known from the first rising edge, and the other outputs
+from the fall of rst_n. A level held low from time zero gives the simulator no edge, so
 those outputs may stay x until the first falling edge after the first rising
 edge, when the synchroniser clears them. Each power-up then releases rst_n,
 runs 40 cycles, resets for two cycles in mid-frame and runs on, 60 cycles in
@@ -85,14 +162,19 @@ Run both benches from the project's root with::
 
 The script compiles each bench with ``iverilog -g2012``, runs it with vvp and
 prints ``failures = N``, the sum over both benches. A missing simulator, a
-compile error, a bench that stops before its result line or one that made no
-checks gives an error and no figure. The script works in ``$SIGNOFF_DIR``
-under signoff, else in build/sequencer/bench.
+compile error, an input of the sequencer that a bench leaves floating, a bench
+that stops before its result line or one that made no checks gives an error
+and no figure. The script works in ``$SIGNOFF_DIR`` under signoff, else in
+build/sequencer/bench.
 
 The planted fault valid_through_cycle_2 (tests/faults/) keeps valid high in
 cycle 2, when S/H i already tracks the next frame's V_i. With the patch applied
-by hand to a copy of the project, the script printed ``failures = 567``, all
-from the self-checking bench.
+to a copy of the project, the script printed ``failures = 582``, all from the
+self-checking bench. The tests of the script apply five planted range faults
+from tests/cases/sequencer/ to a copy of the RTL in the same way. Loading range
+on every edge, at the end of cycle 1, from gain10 or with an asynchronous clear
+fails the self-checking bench, and loading it only when cycle is 0 (not under
+rst_n) fails the reset test.
 
 Place and route
 ---------------
@@ -135,9 +217,18 @@ clk, and the converter's ``--single-load clk`` stops the build if a later run
 puts anything else there. The flow leaves the other ports unbuffered
 (DONT_BUFFER_PORTS = 1), because its port buffers made every whole-channel
 bench about a sixth slower (design notes, "Routed sequencer in the channel
-benches"), and the platform keeps the lpflow cells out. 6_final.v leaves out the tap and fill cells, and the converter
-would keep any tap, fill, decap or diode cell that it held. The routed gates
-are simulated without their wiring capacitance.
+benches"), and the platform keeps the lpflow cells out. 6_final.v leaves out
+the tap and fill cells, and the converter would keep any tap, fill, decap or
+diode cell that it held. The routed gates are simulated without their wiring
+capacitance.
+
+The gain and range flip-flops are xgain__DFFE_PP_ and xrange__DFFE_PP_ in
+build/sequencer/sequencer.spice, each a sky130_fd_sc_hd__edfxtp_1 on the same
+enable net. Their slave latch is the node pair a_1591_413# (the inverse of Q)
+and a_791_264# (equal to Q), so a bench can start either bit by .ic on those
+nodes. For example, a_1591_413# at vdd and a_791_264# at 0 start the bit at 0.
+The names come from the flow's synthesis and the kit's cell, and a test under
+tests/ checks them in the built netlist.
 
 Timing and routing figures
 --------------------------
@@ -163,7 +254,8 @@ antenna violations after routing, both read from 5_2_route.log. The DRC report
 Figures
 -------
 
-Every figure below comes from runs of 2026-12-23.
+Every figure below comes from runs of 2026-12-23 on the RTL with the range
+bit, after a fresh ``make sequencer``.
 
 .. list-table::
    :header-rows: 1
@@ -173,21 +265,22 @@ Every figure below comes from runs of 2026-12-23.
      - Command and source
    * - sequencer_bench.failures
      - 0
-     - ``signoff sim signoff/headstage.toml sequencer_bench --corner tt``, RTL
+     - ``signoff sim signoff/headstage.toml sequencer_bench``, RTL, 12753
+       checks in the self-checking bench and 62170 in the reset test
    * - sequencer_flow.setup_slack_ns
-     - 1500.5
-     - ``signoff sim signoff/headstage.toml sequencer_flow --corner tt``,
-       routed layout, fast corner, from rst_n to the recovery check of
-       active_n's flip-flop
+     - 1500.47
+     - ``signoff sim signoff/headstage.toml sequencer_flow``, routed layout,
+       fast corner, from rst_n to the recovery check of active_n's flip-flop
+       (1501.12 at the slow corner)
    * - sequencer_flow.hold_slack_ns
-     - 0.285
-     - same run, fast corner
+     - 0.296
+     - same run, fast corner, into done's flip-flop (0.920 at the slow corner)
    * - sequencer_flow.violations
      - 0
-     - same run
+     - same run, 0 DRC violations and 0 antenna nets
 
 The channel's own figures with the routed sequencer are those of the sign-off
-run in the datasheet. With the port buffers still in the routed netlist,
+run in the datasheet, which was made with the sequencer before the range bit. With the port buffers still in the routed netlist,
 frames at tt read 2.1702% and recovery 0.0004%, and with the earlier
 netlist of a plain Yosys synthesis (no placement) in its place frames read
 2.1712%.

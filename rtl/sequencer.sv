@@ -4,9 +4,11 @@ module sequencer (
     input  logic clk,
     input  logic rst_n,
     input  logic gain10,
+    input  logic range1p,
     output logic rst_int,
     output logic rst_post,
     output logic gain,
+    output logic range,
     output logic trk_i,
     output logic trk_f,
     output logic valid
@@ -73,12 +75,16 @@ module sequencer (
         end
     end
 
-    // Load the gain in reset and at the end of cycle 0
-    // gain has no asynchronous clear, because a clear at the assertion of rst_n would change it
-    // on the same instant as rst_post rises. rst_n can enter the load condition directly,
-    // because cycle stays 0 across its release, so gain is known from the first edge in reset.
+    // Load the gain and the range in reset and at the end of cycle 0
+    // Neither bit has an asynchronous clear, because a clear at the assertion of rst_n would
+    // change it on the same instant as rst_int and rst_post rise. rst_n can enter the load
+    // condition directly, because cycle stays 0 across its release, so both bits are known
+    // from the first edge in reset.
     always_ff @(posedge clk) begin
-        if (!rst_n || cycle == 5'd0) gain <= gain10;
+        if (!rst_n || cycle == 5'd0) begin
+            gain <= gain10;
+            range <= range1p;
+        end
     end
 
 endmodule

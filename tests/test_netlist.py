@@ -1,5 +1,6 @@
 """Tests of the Yosys-to-SPICE netlist converter."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,8 @@ import pytest
 from deltacharge import netlist
 
 CASES = Path(__file__).parent / "cases" / "netlist"
+SEQUENCER = Path("build/sequencer/sequencer.spice")
+SEQUENCER_PORTS = "clk rst_n gain10 range1p rst_int rst_post gain range trk_i trk_f valid".split()
 
 
 @pytest.fixture(scope="module")
@@ -96,3 +99,31 @@ def test_clock_with_two_loads_fails(kit):
     with pytest.raises(netlist.NetlistError, match="input clk must drive one cell pin, but drives"):
         netlist.convert(module, *kit, str(module_source), single_load=["clk"])
     netlist.convert(module, *kit, str(module_source))
+
+
+def test_sequencer_port_order_agrees():
+    header = Path("rtl/sequencer.sv").read_text().split(");", 1)[0]
+    assert re.findall(r"^\s*(?:input|output)\s+logic\s+(\w+)", header, re.M) == SEQUENCER_PORTS
+    makefile = re.search(r"^SEQUENCER_PORTS := (.*)$", Path("Makefile").read_text(), re.M)
+    assert makefile.group(1).split() == SEQUENCER_PORTS
+    subcircuits = [line.split() for line in SEQUENCER.read_text().splitlines() if line.startswith(".subckt sequencer ")]
+    assert subcircuits == [[".subckt", "sequencer", *SEQUENCER_PORTS, "vdd", "vss"]]
+
+
+def test_routed_sequencer_selection_flip_flops():
+    text = SEQUENCER.read_text()
+    instances = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
+    gain = instances["xgain__DFFE_PP_"]
+    range_bit = instances["xrange__DFFE_PP_"]
+
+    # Check the pins: CLK D DE, the supplies, Q
+    assert gain[2] == "gain10" and gain[-2:] == ["gain", "sky130_fd_sc_hd__edfxtp_1"]
+    assert range_bit[2] == "range1p" and range_bit[-2:] == ["range", "sky130_fd_sc_hd__edfxtp_1"]
+    assert gain[3] == range_bit[3]
+
+    # Check the slave latch nodes that the benches set by .ic
+    definition = text[text.index(".subckt sky130_fd_sc_hd__edfxtp_1 "):]
+    definition = definition[:definition.index(".ends")]
+    assert " VGND a_1591_413# Q VNB " in definition
+    assert " VPWR a_1591_413# Q VPB " in definition
+    assert " a_791_264# a_1591_413# VGND VNB " in definition

@@ -1,5 +1,8 @@
 """Tests of the sequencer bench runner."""
 
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -54,3 +57,41 @@ def test_missing_simulator_prints_no_figure(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr()
     assert "failures =" not in output.out
     assert "iverilog is not on PATH" in output.err
+
+
+def patched_rtl(folder, patch):
+    """Apply a planted fault to a copy of the RTL and return the copy."""
+    copy = folder / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(sequencer_bench.RTL, copy / "rtl" / "sequencer.sv")
+    patch = (CASES / patch).resolve()
+    assert patch.read_text().startswith("Deliberate test bug:")
+    applied = subprocess.run(["patch", "-p1", "--batch", "--fuzz=0", "-d", str(copy), "-i", str(patch)],
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert applied.returncode == 0, applied.stdout
+    return copy / "rtl" / "sequencer.sv"
+
+
+@pytest.mark.parametrize("patch, bench", [
+    ("range_every_cycle.patch", "sequencer_tb"),
+    ("range_at_cycle_1.patch", "sequencer_tb"),
+    ("range_from_gain10.patch", "sequencer_tb"),
+    ("range_async_clear.patch", "sequencer_tb"),
+    ("range_without_reset_load.patch", "sequencer_reset_tb"),
+])
+def test_range_fault_is_caught(tmp_path, capsys, patch, bench):
+    rtl = patched_rtl(tmp_path, patch)
+    assert sequencer_bench.main(["--folder", str(tmp_path), "--rtl", str(rtl)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert re.fullmatch(r"failures = [1-9]\d*", lines[-1])
+    assert any(re.fullmatch(rf"sequencer_bench: {bench} made \d+ checks with [1-9]\d* failures", line)
+               for line in lines)
+
+
+def test_floating_input_prints_no_figure(tmp_path, capsys):
+    rtl = patched_rtl(tmp_path, "spare_input.patch")
+    assert sequencer_bench.main(["--folder", str(tmp_path), "--rtl", str(rtl)]) == 1
+    output = capsys.readouterr()
+    assert "failures =" not in output.out
+    assert "sequencer_tb leaves an input of the sequencer floating" in output.err
+    assert "(spare)" in output.err

@@ -17,7 +17,8 @@ module power_up #(
     logic clk = CLOCK_HIGH_FIRST ? 1'b1 : 1'b0;
     logic rst_n = ASSERT_AT == 0 ? 1'b0 : 1'bx;
     logic gain10 = 1'b1;
-    wire rst_int, rst_post, gain, trk_i, trk_f, valid;
+    logic range1p = 1'b0;
+    wire rst_int, rst_post, gain, range, trk_i, trk_f, valid;
 
     int checks = 0;
     int failures = 0;
@@ -26,9 +27,11 @@ module power_up #(
         .clk(clk),
         .rst_n(rst_n),
         .gain10(gain10),
+        .range1p(range1p),
         .rst_int(rst_int),
         .rst_post(rst_post),
         .gain(gain),
+        .range(range),
         .trk_i(trk_i),
         .trk_f(trk_f),
         .valid(valid)
@@ -36,11 +39,12 @@ module power_up #(
 
     always #(PERIOD / 2) clk = ~clk;
     always #(3 * PERIOD + 700) gain10 = ~gain10;
+    always #(5 * PERIOD + 1300) range1p = ~range1p;
 
     // Note when each output must be known
-    // gain is loaded on the first rising edge in reset. The other outputs are cleared when rst_n
-    // falls, but a level held from time zero gives the simulator no edge, so they then wait for
-    // the synchroniser to pass the low level on the first falling edge after that rising edge.
+    // gain and range are loaded on the first rising edge in reset. The other outputs are cleared
+    // when rst_n falls, but a level held from time zero gives the simulator no edge, so they then
+    // wait for the synchroniser to pass the low level on the first falling edge after that rising edge.
     bit rise_seen = 1'b0;
     bit fall_after_rise_seen = 1'b0;
     bit assertion_seen = 1'b0;
@@ -54,8 +58,9 @@ module power_up #(
         #(STEP / 2);
         repeat (STEPS) begin
             if (rise_seen) begin
-                checks++;
+                checks += 2;
                 if ($isunknown(gain)) report("gain", gain);
+                if ($isunknown(range)) report("range", range);
             end
             if (assertion_seen || fall_after_rise_seen) begin
                 checks += 5;

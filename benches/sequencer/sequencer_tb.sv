@@ -12,7 +12,8 @@ module sequencer_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic gain10 = 1'b0;
-    wire rst_int, rst_post, gain, trk_i, trk_f, valid;
+    logic range1p = 1'b0;
+    wire rst_int, rst_post, gain, range, trk_i, trk_f, valid;
 
     int seed = 1;
     int failures = 0;
@@ -22,9 +23,11 @@ module sequencer_tb;
         .clk(clk),
         .rst_n(rst_n),
         .gain10(gain10),
+        .range1p(range1p),
         .rst_int(rst_int),
         .rst_post(rst_post),
         .gain(gain),
+        .range(range),
         .trk_i(trk_i),
         .trk_f(trk_f),
         .valid(valid)
@@ -39,6 +42,8 @@ module sequencer_tb;
     bit held_vf = 1'b0;
     int edges_since_release = 0;
     logic model_gain = 1'bx;
+    logic model_range = 1'bx;
+    logic range1p_at_edge = 1'b0;
 
     // Coverage of the rules under test
     int valid_samples = 0;
@@ -46,6 +51,14 @@ module sequencer_tb;
     int gain_holds = 0;
     int mid_frame_resets = 0;
     int releases = 0;
+    int range_loads = 0;
+    int range_loads_in_reset = 0;
+    int range_holds = 0;
+    int joint_loads = 0;
+    int range_only_loads = 0;
+    int gain_only_loads = 0;
+    bit [FRAME_CYCLES - 1:0] range_moved_cycles = '0;
+    bit [FRAME_CYCLES - 1:0] range_held_cycles = '0;
 
     // Give the frame table's row: rst_int, rst_post, trk_i, trk_f, and whether valid may be high
     function automatic logic [4:0] table_row(int cycle);
@@ -59,9 +72,9 @@ module sequencer_tb;
         endcase
     endfunction
 
-    function automatic logic [5:0] expected_outputs();
+    function automatic logic [6:0] expected_outputs();
         logic [4:0] row = table_row(frame_cycle);
-        return {row[4:1], row[0] & held_vf, model_gain};
+        return {row[4:1], row[0] & held_vf, model_gain, model_range};
     endfunction
 
     // Clear the model as soon as rst_n is asserted
@@ -78,11 +91,29 @@ module sequencer_tb;
     // The release reaches the counter through two stages, so the count starts on the second
     // rising edge after rst_n rises.
     always @(posedge clk) begin
+        bit gain_changes;
+        bit range_changes;
+        bit range_moved;
+
+        range_moved = range1p !== range1p_at_edge;
+        range1p_at_edge = range1p;
+        if (rst_n == 1'b1 && range_moved) range_moved_cycles[frame_cycle] = 1'b1;
+
         if (rst_n == 1'b0 || frame_cycle == 0) begin
-            if (model_gain !== gain10 && model_gain !== 1'bx) gain_loads++;
+            gain_changes = model_gain !== gain10 && model_gain !== 1'bx;
+            range_changes = model_range !== range1p && model_range !== 1'bx;
+            if (gain_changes) gain_loads++;
+            if (range_changes) range_loads++;
+            if (range_changes && rst_n == 1'b0) range_loads_in_reset++;
+            if (gain_changes && range_changes) joint_loads++;
+            else if (range_changes) range_only_loads++;
+            else if (gain_changes) gain_only_loads++;
             model_gain = gain10;
-        end else if (gain10 !== model_gain) begin
-            gain_holds++;
+            model_range = range1p;
+        end else begin
+            if (gain10 !== model_gain) gain_holds++;
+            if (range1p !== model_range) range_holds++;
+            if (range_moved) range_held_cycles[frame_cycle] = 1'b1;
         end
 
         if (rst_n == 1'b1) begin
@@ -96,23 +127,52 @@ module sequencer_tb;
 
     // Compare every output with the model
     task automatic check(string when);
-        logic [5:0] actual = {rst_int, rst_post, trk_i, trk_f, valid, gain};
-        logic [5:0] expected = expected_outputs();
-        string names[6] = '{"rst_int", "rst_post", "trk_i", "trk_f", "valid", "gain"};
+        logic [6:0] actual = {rst_int, rst_post, trk_i, trk_f, valid, gain, range};
+        logic [6:0] expected = expected_outputs();
+        string names[7] = '{"rst_int", "rst_post", "trk_i", "trk_f", "valid", "gain", "range"};
 
         checks++;
-        if (expected[1]) valid_samples++;
+        if (expected[2]) valid_samples++;
         if (actual !== expected) begin
             failures++;
             if (failures <= REPORTED_MISMATCHES) begin
-                for (int bit_index = 0; bit_index < 6; bit_index++) begin
-                    if (actual[5 - bit_index] !== expected[5 - bit_index])
+                for (int bit_index = 0; bit_index < 7; bit_index++) begin
+                    if (actual[6 - bit_index] !== expected[6 - bit_index])
                         $display("sequencer_tb: mismatch at %0d ns (%s, cycle %0d): %s expected %b, got %b",
-                                 $time, when, frame_cycle, names[bit_index], expected[5 - bit_index],
-                                 actual[5 - bit_index]);
+                                 $time, when, frame_cycle, names[bit_index], expected[6 - bit_index],
+                                 actual[6 - bit_index]);
                 end
             end
         end
+        check_bit_changes(when);
+    endtask
+
+    // Check the selection bits against the resets of the sample before
+    // This rule does not use the model. range may change only between two samples of which the
+    // first saw both stages in reset, and gain only where that sample saw the post-amplifier in reset.
+    logic last_gain = 1'bx;
+    logic last_range = 1'bx;
+    logic last_rst_int = 1'bx;
+    logic last_rst_post = 1'bx;
+
+    task automatic check_bit_changes(string when);
+        if (!$isunknown(last_range) && range !== last_range
+            && !(last_rst_int === 1'b1 && last_rst_post === 1'b1)) begin
+            failures++;
+            if (failures <= REPORTED_MISMATCHES)
+                $display("sequencer_tb: range changed at %0d ns (%s, cycle %0d) outside reset", $time, when,
+                         frame_cycle);
+        end
+        if (!$isunknown(last_gain) && gain !== last_gain && last_rst_post !== 1'b1) begin
+            failures++;
+            if (failures <= REPORTED_MISMATCHES)
+                $display("sequencer_tb: gain changed at %0d ns (%s, cycle %0d) outside reset", $time, when,
+                         frame_cycle);
+        end
+        last_gain = gain;
+        last_range = range;
+        last_rst_int = rst_int;
+        last_rst_post = rst_post;
     endtask
 
     // Sample each half of every cycle, away from the edges
@@ -177,13 +237,25 @@ module sequencer_tb;
         void'($value$plusargs("seed=%d", seed));
         $display("sequencer_tb: seed %0d", seed);
 
-        // Power-up reset with gain10 high, then low while still in reset
+        // Power-up reset with gain10 and range1p high, then each low apart while still in reset
         #100 rst_n = 1'b0;
         gain10 = 1'b1;
+        range1p = 1'b1;
         @(posedge clk);
         checking = 1'b1;
         run_cycles(2);
         to_slot(slot(1));
+        gain10 = 1'b0;
+        run_cycles(2);
+        to_slot(slot(6));
+        range1p = 1'b0;
+        run_cycles(1);
+        to_slot(slot(3));
+        range1p = 1'b1;
+        gain10 = 1'b1;
+        run_cycles(1);
+        to_slot(slot(5));
+        range1p = 1'b0;
         gain10 = 1'b0;
         run_cycles(2);
 
@@ -196,6 +268,42 @@ module sequencer_tb;
         gain10 = 1'b0;
         to_cycle(0, slot(5));
         gain10 = 1'b1;
+
+        // Toggle range1p in every cycle of a frame, in slots of both phases
+        for (int cycle = 0; cycle < FRAME_CYCLES; cycle++) begin
+            to_cycle(cycle, slot((3 * cycle) % 8));
+            range1p = ~range1p;
+        end
+        to_cycle(2, slot(0));
+
+        // Change range between frames, with gain10 and apart
+        to_cycle(7, slot(1));
+        range1p = ~range1p;
+        gain10 = ~gain10;
+        to_cycle(9, slot(4));
+        range1p = ~range1p;
+        to_cycle(4, slot(6));
+        gain10 = ~gain10;
+        to_cycle(0, slot(2));
+        range1p = ~range1p;
+        gain10 = ~gain10;
+        to_cycle(19, slot(7));
+        range1p = ~range1p;
+        to_cycle(0, slot(0));
+        gain10 = ~gain10;
+        to_cycle(1, slot(3));
+        range1p = ~range1p;
+        to_cycle(2, slot(0));
+
+        // Change range1p in mid-frame and reset before cycle 0, so that the reset loads it
+        to_cycle(10, slot(5));
+        range1p = ~range1p;
+        to_cycle(12, slot(2));
+        assert_reset();
+        run_cycles(2);
+        to_slot(slot(4));
+        rst_n = 1'b1;
+        to_cycle(3, slot(0));
 
         // Assert in cycle 19 while valid is high, and release in the high phase
         to_cycle(19, slot(3));
@@ -221,10 +329,11 @@ module sequencer_tb;
         #499 rst_n = 1'b1;
         to_cycle(3, slot(0));
 
-        // Random gain changes and resets
+        // Random gain and range changes and resets
         for (int count = 0; count < RANDOM_CYCLES; count++) begin
             to_slot(slot(random_below(8)));
             if (random_below(4) == 0) gain10 = ~gain10;
+            if (random_below(4) == 0) range1p = ~range1p;
             if (random_below(200) == 0) begin
                 assert_reset();
                 run_cycles(random_below(4));
@@ -241,9 +350,19 @@ module sequencer_tb;
             $display("sequencer_tb: coverage too thin: %0d valid samples, %0d gain loads, %0d held gain changes, %0d mid-frame resets, %0d releases",
                      valid_samples, gain_loads, gain_holds, mid_frame_resets, releases);
         end
+        if (range_loads == 0 || range_loads_in_reset == 0 || range_holds == 0 || joint_loads == 0
+            || range_only_loads == 0 || gain_only_loads == 0 || range_moved_cycles != '1
+            || range_held_cycles[FRAME_CYCLES - 1:1] != '1) begin
+            failures++;
+            $display("sequencer_tb: range coverage too thin: %0d range loads, %0d in reset, %0d held range changes, range1p moved in cycles %b, held in cycles %b, %0d joint, %0d range-only and %0d gain-only loads",
+                     range_loads, range_loads_in_reset, range_holds, range_moved_cycles, range_held_cycles,
+                     joint_loads, range_only_loads, gain_only_loads);
+        end
 
         $display("sequencer_tb: %0d valid samples, %0d gain loads, %0d held gain changes, %0d mid-frame resets, %0d releases",
                  valid_samples, gain_loads, gain_holds, mid_frame_resets, releases);
+        $display("sequencer_tb: %0d range loads, %0d in reset, %0d held range changes, %0d joint, %0d range-only and %0d gain-only loads",
+                 range_loads, range_loads_in_reset, range_holds, joint_loads, range_only_loads, gain_only_loads);
         $display("sequencer_tb: %0d checks, %0d failures", checks, failures);
         $finish;
     end

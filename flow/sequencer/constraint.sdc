@@ -8,7 +8,7 @@ current_design sequencer
 create_clock -name clk -period 5000 -waveform {0 2500} [get_ports clk]
 
 # Inputs and outputs, a fifth of the period each
-set_input_delay 1000 -clock clk [get_ports {rst_n gain10}]
+set_input_delay 1000 -clock clk [get_ports {rst_n gain10 range1p}]
 set_output_delay 1000 -clock clk [all_outputs]
 
 # Bench edges of 2 ns through 1 kohm, and the analog switch drivers as loads
