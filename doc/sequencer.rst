@@ -43,7 +43,7 @@ subcircuit, which appends vdd and vss.
      - Registered gain10, to the post-amplifier's gain switches
    * - range
      - output
-     - Registered range1p, to the core's range gates
+     - Registered range1p, loaded in the middle of cycle 0, to the core's range gates
    * - trk_i
      - output
      - S/H i tracks in cycle 2
@@ -57,19 +57,52 @@ subcircuit, which appends vdd and vss.
 The gain and range bits
 -----------------------
 
-gain and range are loaded together, from gain10 and range1p, on every rising
-edge while rst_n is low and on the edge that ends cycle 0. Both flip-flops
-share one enable. On the edge that ends cycle 0, rst_int falls and rst_post
-stays high, so a new range takes effect on the same edge on which the
-integrator leaves reset, and a new gain while the post-amplifier is still in
-reset. A change of either input in cycles 1 to 19 waits for the end of the next
-cycle 0.
+gain is loaded from gain10 on every rising edge while rst_n is low and on the
+edge that ends cycle 0. On that edge rst_int falls and rst_post stays high, so
+a new gain takes effect while the post-amplifier is still in reset.
+
+range is loaded from range1p on the falling edge in the middle of cycle 0, so
+it changes 2.5 us after rst_int rises and 2.5 us before it falls, with both
+stages in reset. The T-switch must reset the charge of C_X with that of C_F. A
+range change on the edge that ends cycle 0 would connect or park C_X at the
+instant the integrator's reset opens, and C_X would keep its charge. The
+falling edge takes its enable from a flip-flop (range_load) that is set on
+each rising edge that begins a period in reset or in cycle 0. Change range1p
+well before the falling edge of cycle 0 (2.5 us after the frame starts), for
+example in cycle 19, to have it take effect in that frame. A change near that
+edge can be taken a frame late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change of the input
+     - gain takes it
+     - range takes it
+   * - cycle 19, or cycle 0 before its falling edge
+     - at the end of cycle 0
+     - in the middle of cycle 0
+   * - cycle 0 after its falling edge
+     - at the end of cycle 0
+     - in the middle of the next frame's cycle 0
+   * - cycles 1 to 18
+     - at the end of the next cycle 0
+     - in the middle of the next cycle 0
+   * - while rst_n is low
+     - on the next rising edge
+     - on the next falling edge, except as below
+
+The sequencer holds cycle 0 while rst_n is low, so range is also loaded on
+every falling edge in reset and in the release. Because range_load is set only
+on a rising edge, a reset asserted between a rising edge and the falling edge
+after it loads range on the falling edge of the next period, more than 5 us
+after rst_int rises.
 
 Neither bit has an asynchronous clear, because a clear at the assertion of
 rst_n would change it on the same instant as both resets rise. rst_n enters
-the load condition directly, so both bits are known from the first rising edge
-in reset. range drives the core's range gates through the core's own local
-inverters, and the flow leaves it unbuffered like the other outputs.
+both load conditions directly, so gain is known from the first rising edge in
+reset and range from the falling edge after it. range drives the core's range
+gates through the core's own local inverters, and the flow leaves it
+unbuffered like the other outputs.
 
 Self-checking bench
 -------------------
@@ -88,10 +121,13 @@ The bench checks these rules:
 - gain follows gain10 only when loaded on the rising edge that ends cycle 0, or
   on an edge while rst_n is low. A change of gain10 in any other cycle waits
   for the next frame.
-- range follows range1p under the same rule, on the same edges as gain.
-- Apart from the model, range may change only between two samples of which the
-  first saw both rst_int and rst_post high, and gain only where that sample saw
-  rst_post high.
+- range follows range1p only when loaded on a falling edge in a period that
+  began in cycle 0 or in reset.
+- Apart from the model, range may change only on a falling edge of clk at
+  which rst_int and rst_post have both been high since the last rising edge,
+  and both must stay high to the next rising edge. The bench checks each change
+  of range as it happens. gain may change only between two samples of which the
+  first saw rst_post high.
 - When rst_n falls, the outputs return to cycle 0 at once, with both resets
   high and trk_i, trk_f and valid low. The bench also checks them 1 ns after
   each assertion.
@@ -102,21 +138,26 @@ The bench checks these rules:
   one after a reset in mid-frame, valid stays low until that first hold.
 
 The directed part changes gain10 and range1p in reset, together and apart,
-toggles range1p once in every cycle of one frame, in slots of both clock
-phases, and then changes the range between frames with gain10 and without it.
-It asserts rst_n in cycles 19, 1 and 18, in both clock phases, and as a 0.5 us
-pulse between two edges, and once in cycle 12 with a change of range1p pending
-from cycle 10, which the reset then loads. A random part of 6000 cycles
+toggles range1p in each clock phase of every cycle over two frames, and then
+changes the range between frames with gain10 and without it. It also changes
+both inputs after the falling edge of cycle 0, where gain is loaded at once
+and range waits a frame. It asserts rst_n in cycles 19, 1 and 18, in both
+clock phases, and as a 0.5 us pulse between two edges, and once in the high
+phase of cycle 12 with a change of range1p pending from cycle 10, which the
+reset loads one period later. A random part of 6000 cycles
 follows, in which gain10 and range1p each toggle in a quarter of the cycles and
 rst_n is pulsed in about one cycle in 200. The seed is fixed at 1, and you can
 give another with ``+seed=N``.
 
 The bench counts the valid samples, gain loads, held gain changes, mid-frame
-resets and releases, the range loads (and those in reset), the held range
-changes, and the loads that change both bits, only the range and only the gain.
-It also records the cycles in which range1p moved and those in which a move was
-held. It fails if a count is zero, if range1p did not move in each of the 20
-cycles, or if a move was not held in each of cycles 1 to 19.
+resets and releases, the range loads (and those in reset), the range loads
+deferred after an assertion, the held range changes, and the loads that change
+both bits, only the range and only the gain. It also records the
+half-cycles in which range1p moved and those in which a move was held past the
+next falling edge. It fails if a count is zero, if range1p did not move in each
+of the 40 half-cycles, or if a move was not held in each of them apart from
+the high phase of cycle 0 and the low phase of cycle 19, whose moves the next
+falling edge loads.
 
 Note that a single-stage release (active_n taken from the first stage) behaves
 the same in a simulation without delays. Only the flow's timing sees the
@@ -146,10 +187,11 @@ gain10 and range1p toggle on periods of their own throughout.
      - x, then low at 100 ns
      - rising
 
-gain and range must be known from the first rising edge, and the other outputs
-from the fall of rst_n. A level held low from time zero gives the simulator no edge, so
-those outputs may stay x until the first falling edge after the first rising
-edge, when the synchroniser clears them. Each power-up then releases rst_n,
+gain must be known from the first rising edge, range from the falling edge
+after it, and the other outputs from the fall of rst_n. A level held low from
+time zero gives the simulator no edge, so those outputs may stay x until the
+first falling edge after the first rising edge, when the synchroniser clears
+them. Each power-up then releases rst_n,
 runs 40 cycles, resets for two cycles in mid-frame and runs on, 60 cycles in
 all.
 
@@ -169,12 +211,14 @@ build/sequencer/bench.
 
 The planted fault valid_through_cycle_2 (tests/faults/) keeps valid high in
 cycle 2, when S/H i already tracks the next frame's V_i. With the patch applied
-to a copy of the project, the script printed ``failures = 582``, all from the
-self-checking bench. The tests of the script apply five planted range faults
+to a copy of the RTL, the script printed ``failures = 586``, all from the
+self-checking bench. The tests of the script apply seven planted range faults
 from tests/cases/sequencer/ to a copy of the RTL in the same way. Loading range
-on every edge, at the end of cycle 1, from gain10 or with an asynchronous clear
-fails the self-checking bench, and loading it only when cycle is 0 (not under
-rst_n) fails the reset test.
+on every falling edge, in the middle of cycle 1, from gain10, with an
+asynchronous clear, with gain on the rising edge that ends cycle 0 (the
+earlier design), or on every falling edge while rst_n is low (so just after an
+assertion in the high phase) fails the self-checking bench. Setting range_load
+without rst_n fails the reset test.
 
 Place and route
 ---------------
@@ -222,9 +266,11 @@ the tap and fill cells, and the converter would keep any tap, fill, decap or
 diode cell that it held. The routed gates are simulated without their wiring
 capacitance.
 
-The gain and range flip-flops are xgain__DFFE_PP_ and xrange__DFFE_PP_ in
-build/sequencer/sequencer.spice, each a sky130_fd_sc_hd__edfxtp_1 on the same
-enable net. Their slave latch is the node pair a_1591_413# (the inverse of Q)
+The gain and range flip-flops are xgain__DFFE_PP_ and xrange__DFFE_NP_ in
+build/sequencer/sequencer.spice, each a sky130_fd_sc_hd__edfxtp_1. The range
+flip-flop takes the falling edge through a local inverter on a leaf of the
+clock tree, and its enable is xrange_load__DFF_P_ (a sky130_fd_sc_hd__dfxtp_1).
+The slave latch of either bit is the node pair a_1591_413# (the inverse of Q)
 and a_791_264# (equal to Q), so a bench can start either bit by .ic on those
 nodes. For example, a_1591_413# at vdd and a_791_264# at 0 start the bit at 0.
 The names come from the flow's synthesis and the kit's cell, and a test under
@@ -254,8 +300,8 @@ antenna violations after routing, both read from 5_2_route.log. The DRC report
 Figures
 -------
 
-Every figure below comes from runs of 2026-12-23 on the RTL with the range
-bit, after a fresh ``make sequencer``.
+Every figure below comes from runs of 2026-12-23 on the RTL that loads range
+on the falling edge, after a fresh ``make sequencer``.
 
 .. list-table::
    :header-rows: 1
@@ -265,16 +311,16 @@ bit, after a fresh ``make sequencer``.
      - Command and source
    * - sequencer_bench.failures
      - 0
-     - ``signoff sim signoff/headstage.toml sequencer_bench``, RTL, 12753
-       checks in the self-checking bench and 62170 in the reset test
+     - ``signoff sim signoff/headstage.toml sequencer_bench``, RTL, 12991
+       checks in the self-checking bench and 62095 in the reset test
    * - sequencer_flow.setup_slack_ns
-     - 1500.47
+     - 1497.97
      - ``signoff sim signoff/headstage.toml sequencer_flow``, routed layout,
-       fast corner, from rst_n to the recovery check of active_n's flip-flop
-       (1501.12 at the slow corner)
+       slow corner, from range's flip-flop on the falling edge to the range
+       output (1499.19 at the fast corner)
    * - sequencer_flow.hold_slack_ns
-     - 0.296
-     - same run, fast corner, into done's flip-flop (0.920 at the slow corner)
+     - 0.279
+     - same run, fast corner, into done's flip-flop (0.880 at the slow corner)
    * - sequencer_flow.violations
      - 0
      - same run, 0 DRC violations and 0 antenna nets

@@ -24,6 +24,7 @@ module sequencer (
     logic [4:0] next_cycle;
     logic       done;
     logic       next_done;
+    logic       range_load;
 
     // Synchronise the release of rst_n
     // rst_n is asserted at once but released on clk, because the bench drives it with no
@@ -75,16 +76,30 @@ module sequencer (
         end
     end
 
-    // Load the gain and the range in reset and at the end of cycle 0
-    // Neither bit has an asynchronous clear, because a clear at the assertion of rst_n would
-    // change it on the same instant as rst_int and rst_post rise. rst_n can enter the load
-    // condition directly, because cycle stays 0 across its release, so both bits are known
-    // from the first edge in reset.
+    // Load the gain in reset and at the end of cycle 0
+    // gain has no asynchronous clear, because a clear at the assertion of rst_n would change
+    // it on the same instant as rst_int and rst_post rise. rst_n can enter the load condition
+    // directly, because cycle stays 0 across its release, so gain is known from the first
+    // edge in reset.
     always_ff @(posedge clk) begin
-        if (!rst_n || cycle == 5'd0) begin
-            gain <= gain10;
-            range <= range1p;
-        end
+        if (!rst_n || cycle == 5'd0) gain <= gain10;
+    end
+
+    // Allow a range load in each period that begins in reset or in cycle 0
+    // The flag is set only on a rising edge, unlike rst_int, so that a reset asserted in the
+    // high phase cannot load range just after rst_int rises. rst_n makes it known from the
+    // first edge in reset.
+    always_ff @(posedge clk) begin
+        range_load <= !rst_n || !active_n || next_cycle == 5'd0;
+    end
+
+    // Load the range on the falling edge in the middle of cycle 0
+    // range then changes 2.5 us after rst_int rises and 2.5 us before it falls, because the
+    // charge of C_X must be reset with C_F. On the edge that ends cycle 0 the change would
+    // connect or park C_X just as the integrator leaves reset. Like gain, range has no
+    // asynchronous clear.
+    always_ff @(negedge clk) begin
+        if (range_load) range <= range1p;
     end
 
 endmodule

@@ -114,12 +114,21 @@ def test_routed_sequencer_selection_flip_flops():
     text = SEQUENCER.read_text()
     instances = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
     gain = instances["xgain__DFFE_PP_"]
-    range_bit = instances["xrange__DFFE_PP_"]
+    range_bit = instances["xrange__DFFE_NP_"]
+    range_load = instances["xrange_load__DFF_P_"]
 
     # Check the pins: CLK D DE, the supplies, Q
     assert gain[2] == "gain10" and gain[-2:] == ["gain", "sky130_fd_sc_hd__edfxtp_1"]
     assert range_bit[2] == "range1p" and range_bit[-2:] == ["range", "sky130_fd_sc_hd__edfxtp_1"]
-    assert gain[3] == range_bit[3]
+    assert gain[1].startswith("clknet_")
+
+    # Check that range takes the falling edge and its enable comes from a rising-edge flip-flop
+    clock_drivers = [fields for fields in instances.values() if fields[-2] == range_bit[1]]
+    assert len(clock_drivers) == 1
+    assert re.fullmatch(r"sky130_fd_sc_hd__(clk)?inv_\d+", clock_drivers[0][-1])
+    assert clock_drivers[0][1].startswith("clknet_")
+    assert range_load[-1] == "sky130_fd_sc_hd__dfxtp_1" and range_load[1].startswith("clknet_")
+    assert range_bit[3] == range_load[-2]
 
     # Check the slave latch nodes that the benches set by .ic
     definition = text[text.index(".subckt sky130_fd_sc_hd__edfxtp_1 "):]

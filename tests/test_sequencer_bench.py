@@ -77,6 +77,8 @@ def patched_rtl(folder, patch):
     ("range_at_cycle_1.patch", "sequencer_tb"),
     ("range_from_gain10.patch", "sequencer_tb"),
     ("range_async_clear.patch", "sequencer_tb"),
+    ("range_at_end_of_cycle_0.patch", "sequencer_tb"),
+    ("range_load_at_assertion.patch", "sequencer_tb"),
     ("range_without_reset_load.patch", "sequencer_reset_tb"),
 ])
 def test_range_fault_is_caught(tmp_path, capsys, patch, bench):

@@ -42,9 +42,10 @@ module power_up #(
     always #(5 * PERIOD + 1300) range1p = ~range1p;
 
     // Note when each output must be known
-    // gain and range are loaded on the first rising edge in reset. The other outputs are cleared
-    // when rst_n falls, but a level held from time zero gives the simulator no edge, so they then
-    // wait for the synchroniser to pass the low level on the first falling edge after that rising edge.
+    // gain is loaded on the first rising edge in reset, and range on the falling edge after it.
+    // The other outputs are cleared when rst_n falls, but a level held from time zero gives the
+    // simulator no edge, so they then wait for the synchroniser to pass the low level on that
+    // same falling edge.
     bit rise_seen = 1'b0;
     bit fall_after_rise_seen = 1'b0;
     bit assertion_seen = 1'b0;
@@ -58,8 +59,11 @@ module power_up #(
         #(STEP / 2);
         repeat (STEPS) begin
             if (rise_seen) begin
-                checks += 2;
+                checks++;
                 if ($isunknown(gain)) report("gain", gain);
+            end
+            if (fall_after_rise_seen) begin
+                checks++;
                 if ($isunknown(range)) report("range", range);
             end
             if (assertion_seen || fall_after_rise_seen) begin

@@ -18,6 +18,7 @@ module sequencer_tb;
     int seed = 1;
     int failures = 0;
     int checks = 0;
+    bit checking = 1'b0;
 
     sequencer dut (
         .clk(clk),
@@ -43,7 +44,11 @@ module sequencer_tb;
     int edges_since_release = 0;
     logic model_gain = 1'bx;
     logic model_range = 1'bx;
+    bit range_due = 1'b0;
+    bit range_changed = 1'b0;
     logic range1p_at_edge = 1'b0;
+    bit low_phase_move = 1'b0;
+    int low_phase_half = 0;
 
     // Coverage of the rules under test
     int valid_samples = 0;
@@ -53,12 +58,13 @@ module sequencer_tb;
     int releases = 0;
     int range_loads = 0;
     int range_loads_in_reset = 0;
+    int range_deferrals = 0;
     int range_holds = 0;
     int joint_loads = 0;
     int range_only_loads = 0;
     int gain_only_loads = 0;
-    bit [FRAME_CYCLES - 1:0] range_moved_cycles = '0;
-    bit [FRAME_CYCLES - 1:0] range_held_cycles = '0;
+    bit [2 * FRAME_CYCLES - 1:0] range_moved_halves = '0;
+    bit [2 * FRAME_CYCLES - 1:0] range_held_halves = '0;
 
     // Give the frame table's row: rst_int, rst_post, trk_i, trk_f, and whether valid may be high
     function automatic logic [4:0] table_row(int cycle);
@@ -92,29 +98,24 @@ module sequencer_tb;
     // rising edge after rst_n rises.
     always @(posedge clk) begin
         bit gain_changes;
-        bit range_changes;
-        bit range_moved;
 
-        range_moved = range1p !== range1p_at_edge;
+        // Note a move of range1p in the low phase, which the next falling edge decides
+        low_phase_move = rst_n == 1'b1 && range1p !== range1p_at_edge;
+        low_phase_half = 2 * frame_cycle + 1;
         range1p_at_edge = range1p;
-        if (rst_n == 1'b1 && range_moved) range_moved_cycles[frame_cycle] = 1'b1;
+        if (low_phase_move) range_moved_halves[low_phase_half] = 1'b1;
 
         if (rst_n == 1'b0 || frame_cycle == 0) begin
             gain_changes = model_gain !== gain10 && model_gain !== 1'bx;
-            range_changes = model_range !== range1p && model_range !== 1'bx;
             if (gain_changes) gain_loads++;
-            if (range_changes) range_loads++;
-            if (range_changes && rst_n == 1'b0) range_loads_in_reset++;
-            if (gain_changes && range_changes) joint_loads++;
-            else if (range_changes) range_only_loads++;
+            if (gain_changes && range_changed) joint_loads++;
+            else if (range_changed) range_only_loads++;
             else if (gain_changes) gain_only_loads++;
             model_gain = gain10;
-            model_range = range1p;
-        end else begin
-            if (gain10 !== model_gain) gain_holds++;
-            if (range1p !== model_range) range_holds++;
-            if (range_moved) range_held_cycles[frame_cycle] = 1'b1;
+        end else if (gain10 !== model_gain) begin
+            gain_holds++;
         end
+        range_changed = 1'b0;
 
         if (rst_n == 1'b1) begin
             if (edges_since_release >= 1) begin
@@ -123,6 +124,34 @@ module sequencer_tb;
             end
             if (edges_since_release < 2) edges_since_release++;
         end
+
+        // Let the range load in the middle of a period that begins in cycle 0 or in reset
+        range_due = frame_cycle == 0;
+    end
+
+    // Load the range on each falling edge that is due
+    // A period in which rst_n falls does not begin in reset, so its falling edge loads nothing.
+    always @(negedge clk) begin
+        bit range_changes;
+        bit high_phase_move;
+
+        high_phase_move = rst_n == 1'b1 && range1p !== range1p_at_edge;
+        range1p_at_edge = range1p;
+        if (high_phase_move) range_moved_halves[2 * frame_cycle] = 1'b1;
+
+        if (range_due) begin
+            range_changes = model_range !== range1p && model_range !== 1'bx;
+            if (range_changes) range_loads++;
+            if (range_changes && rst_n == 1'b0) range_loads_in_reset++;
+            range_changed = range_changes;
+            model_range = range1p;
+        end else begin
+            if (range1p !== model_range) range_holds++;
+            if (range1p !== model_range && rst_n == 1'b0) range_deferrals++;
+            if (high_phase_move) range_held_halves[2 * frame_cycle] = 1'b1;
+            if (low_phase_move) range_held_halves[low_phase_half] = 1'b1;
+        end
+        low_phase_move = 1'b0;
     end
 
     // Compare every output with the model
@@ -147,22 +176,13 @@ module sequencer_tb;
         check_bit_changes(when);
     endtask
 
-    // Check the selection bits against the resets of the sample before
-    // This rule does not use the model. range may change only between two samples of which the
-    // first saw both stages in reset, and gain only where that sample saw the post-amplifier in reset.
+    // Check gain against the resets of the sample before
+    // This rule does not use the model. gain may change only between two samples of which the
+    // first saw the post-amplifier in reset.
     logic last_gain = 1'bx;
-    logic last_range = 1'bx;
-    logic last_rst_int = 1'bx;
     logic last_rst_post = 1'bx;
 
     task automatic check_bit_changes(string when);
-        if (!$isunknown(last_range) && range !== last_range
-            && !(last_rst_int === 1'b1 && last_rst_post === 1'b1)) begin
-            failures++;
-            if (failures <= REPORTED_MISMATCHES)
-                $display("sequencer_tb: range changed at %0d ns (%s, cycle %0d) outside reset", $time, when,
-                         frame_cycle);
-        end
         if (!$isunknown(last_gain) && gain !== last_gain && last_rst_post !== 1'b1) begin
             failures++;
             if (failures <= REPORTED_MISMATCHES)
@@ -170,14 +190,58 @@ module sequencer_tb;
                          frame_cycle);
         end
         last_gain = gain;
-        last_range = range;
-        last_rst_int = rst_int;
         last_rst_post = rst_post;
     endtask
 
-    // Sample each half of every cycle, away from the edges
-    bit checking = 1'b0;
+    // Check every change of range against the clock and the resets
+    // This rule does not use the model either. range may change only on a falling edge of clk at
+    // which rst_int and rst_post have both been high since the last rising edge, and both must stay
+    // high to the next rising edge. The bench's own edge blocks run before the outputs update.
+    realtime last_rise = -1.0;
+    realtime last_fall = -1.0;
+    realtime last_reset_change = 0.0;
+    logic last_range = 1'bx;
+    bit range_change_open = 1'b0;
 
+    always @(posedge clk) begin
+        last_rise = $realtime;
+        range_change_open = 1'b0;
+    end
+
+    always @(negedge clk) last_fall = $realtime;
+
+    always @(rst_int or rst_post) begin
+        last_reset_change = $realtime;
+        if (range_change_open) begin
+            failures++;
+            if (failures <= REPORTED_MISMATCHES)
+                $display("sequencer_tb: a reset fell at %0d ns (cycle %0d) before the rising edge after a range change",
+                         $time, frame_cycle);
+        end
+        range_change_open = 1'b0;
+    end
+
+    always @(range) begin
+        if (!$isunknown(last_range) && checking) begin
+            checks++;
+            if ($realtime != last_fall) begin
+                failures++;
+                if (failures <= REPORTED_MISMATCHES)
+                    $display("sequencer_tb: range changed at %0d ns (cycle %0d) away from a falling edge", $time,
+                             frame_cycle);
+            end else if (!(rst_int === 1'b1 && rst_post === 1'b1) || last_reset_change > last_rise
+                         || last_rise < 0.0) begin
+                failures++;
+                if (failures <= REPORTED_MISMATCHES)
+                    $display("sequencer_tb: range changed at %0d ns (cycle %0d) without both resets high since the rising edge",
+                             $time, frame_cycle);
+            end
+            range_change_open = 1'b1;
+        end
+        last_range = range;
+    end
+
+    // Sample each half of every cycle, away from the edges
     always @(posedge clk) begin
         if (checking) begin
             #(PERIOD / 4) check("high phase");
@@ -269,9 +333,9 @@ module sequencer_tb;
         to_cycle(0, slot(5));
         gain10 = 1'b1;
 
-        // Toggle range1p in every cycle of a frame, in slots of both phases
-        for (int cycle = 0; cycle < FRAME_CYCLES; cycle++) begin
-            to_cycle(cycle, slot((3 * cycle) % 8));
+        // Toggle range1p in every cycle of two frames, in each phase of every cycle once
+        for (int cycle = 0; cycle < 2 * FRAME_CYCLES; cycle++) begin
+            to_cycle(cycle % FRAME_CYCLES, slot((3 * (cycle % FRAME_CYCLES) + 4 * (cycle / FRAME_CYCLES)) % 8));
             range1p = ~range1p;
         end
         to_cycle(2, slot(0));
@@ -293,6 +357,12 @@ module sequencer_tb;
         gain10 = ~gain10;
         to_cycle(1, slot(3));
         range1p = ~range1p;
+        to_cycle(2, slot(0));
+
+        // Change both in the low phase of cycle 0, where gain is loaded and the range waits a frame
+        to_cycle(0, slot(4));
+        range1p = ~range1p;
+        gain10 = ~gain10;
         to_cycle(2, slot(0));
 
         // Change range1p in mid-frame and reset before cycle 0, so that the reset loads it
@@ -350,19 +420,21 @@ module sequencer_tb;
             $display("sequencer_tb: coverage too thin: %0d valid samples, %0d gain loads, %0d held gain changes, %0d mid-frame resets, %0d releases",
                      valid_samples, gain_loads, gain_holds, mid_frame_resets, releases);
         end
-        if (range_loads == 0 || range_loads_in_reset == 0 || range_holds == 0 || joint_loads == 0
-            || range_only_loads == 0 || gain_only_loads == 0 || range_moved_cycles != '1
-            || range_held_cycles[FRAME_CYCLES - 1:1] != '1) begin
+        // A move in the high phase of cycle 0 or the low phase of cycle 19 is loaded at once
+        if (range_loads == 0 || range_loads_in_reset == 0 || range_deferrals == 0 || range_holds == 0
+            || joint_loads == 0 || range_only_loads == 0 || gain_only_loads == 0 || range_moved_halves != '1
+            || range_held_halves[2 * FRAME_CYCLES - 2:1] != '1) begin
             failures++;
-            $display("sequencer_tb: range coverage too thin: %0d range loads, %0d in reset, %0d held range changes, range1p moved in cycles %b, held in cycles %b, %0d joint, %0d range-only and %0d gain-only loads",
-                     range_loads, range_loads_in_reset, range_holds, range_moved_cycles, range_held_cycles,
-                     joint_loads, range_only_loads, gain_only_loads);
+            $display("sequencer_tb: range coverage too thin: %0d range loads, %0d in reset, %0d deferred after an assertion, %0d held range changes, range1p moved in half-cycles %b, held in half-cycles %b, %0d joint, %0d range-only and %0d gain-only loads",
+                     range_loads, range_loads_in_reset, range_deferrals, range_holds, range_moved_halves,
+                     range_held_halves, joint_loads, range_only_loads, gain_only_loads);
         end
 
         $display("sequencer_tb: %0d valid samples, %0d gain loads, %0d held gain changes, %0d mid-frame resets, %0d releases",
                  valid_samples, gain_loads, gain_holds, mid_frame_resets, releases);
-        $display("sequencer_tb: %0d range loads, %0d in reset, %0d held range changes, %0d joint, %0d range-only and %0d gain-only loads",
-                 range_loads, range_loads_in_reset, range_holds, joint_loads, range_only_loads, gain_only_loads);
+        $display("sequencer_tb: %0d range loads, %0d in reset, %0d deferred after an assertion, %0d held range changes, %0d joint, %0d range-only and %0d gain-only loads",
+                 range_loads, range_loads_in_reset, range_deferrals, range_holds, joint_loads, range_only_loads,
+                 gain_only_loads);
         $display("sequencer_tb: %0d checks, %0d failures", checks, failures);
         $finish;
     end
