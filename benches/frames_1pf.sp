@@ -9,8 +9,9 @@
 vgain gains 0 0
 rgain gains gain10 1k
 
-* 1 pF range in frames 2 to 6, changed in the reset cycles
-vrange ranges 0 pwl(0 0 {t0+2*frame+2.5u} 0 {t0+2*frame+2.51u} {vdd} {t0+7*frame+2.5u} {vdd} {t0+7*frame+2.51u} 0)
+* 1 pF range in frames 2 to 6
+* range1p changes 1 us into cycle 0, ahead of the falling clock edge on which the sequencer loads it.
+vrange ranges 0 pwl(0 0 {t0+2*frame+1u} 0 {t0+2*frame+1.01u} {vdd} {t0+7*frame+1u} {vdd} {t0+7*frame+1.01u} 0)
 rrange ranges range1p 1k
 
 * cell current: 0 and 100 pA; 0, 1.25 nA, -1.25 nA, 2.5 nA and -2.5 nA; 100 pA
