@@ -727,3 +727,60 @@ No room for the right-hand degeneration dummy
    At the resistors' pitch of 2.7 um, a dummy right of xdegen_a would have
    overlapped the sinks' outer diffusion. The two resistors moved 2.7 um to
    the left, and the source lines grew by the same length on met2.
+
+The 1 pF range
+--------------
+
+Supply ripple through the y gate's gate
+   The first range switch built its y gate like the T-switch's inner gate, a
+   6 um lvt NMOS and a 4.5 um PMOS on in. In the 1 pF range the NMOS conducts
+   with its gate on range_t, which sits at vdd, so its gate capacitance
+   (about 9 fF with the overlaps) couples the supply ripple straight into the
+   summing node. The supply bench in the 1 pF range, with each block's supply
+   rippled alone in a scratch copy, put 2.37 pA at 6.3 kHz on the range
+   switch's inverters (tt, schematic). A PMOS on in has the same fault in the
+   200 fF range, where its gate sits at vdd while it is off. The y gate and
+   the y hold gate are now NMOS alone, the y gate 2 um wide, so no device with
+   its gate at vdd has more than about 3 fF over in. The 1 pF range's loop
+   margins barely moved (integration phase, scratch .ac at ss_cold: 72.7 deg
+   before, 72.3 deg after).
+
+Supply ripple through the held sample in the 1 pF range
+   The same scratch runs split the rest of the 1 pF range's supply figure
+   (4.85 pA at tt) by block. The sample-and-hold supply alone gives 5.3 pA,
+   because the held buffer's output follows vdd by 0.21 V/V at 6.3 kHz through
+   its 720 um2 pair's gate-to-body capacitance beside C_H. The path does not
+   change with the range, but the reader multiplies it by C_F/n, so the 1 pF
+   range refers it five times larger (the 200 fF range reads 1.05 pA for the
+   same path). A scratch copy of ota_miller with the pair's body on its common
+   source read 1.74 pA with the first y gate and 0.46 pA with the NMOS y gate
+   (supply_1pf, tt). That change repeats the recorded loss of gain at a 0.24 V
+   input (Miller amplifier, input headroom at low inputs), so it is not taken
+   here; the buffer's input stage has to change with it. supply_ripple_1pf
+   stays in signoff/pending with these attempts.
+
+The kit's deep n-well diode in the operating point
+   With the kit's pw2dn subcircuit between y and vcmd, every operating point
+   of the noise and supply benches failed (gmin and source stepping, then a
+   transient operating point), and a deck of the diode alone behind 1 Mohm
+   from 0.7 V gave a singular matrix at its anode. At zero bias the junction is
+   only its capacitance, so the benches carry that capacitance from the same
+   kit parameters (sw_pw_dnw_cj and sw_func_pw_dnw_cj) at the drawn area and
+   perimeter, and say so. The diode itself is listed in signoff/pending.
+
+A bench node inside the core
+   The first supply fixture tied the p-well's capacitance to xcore.xrange.y,
+   which ngspice took as a new node, so the operating point was singular.
+   y is a net of integrator_core that the range switch reaches through a
+   port, and its name in the flattened deck is xcore.y.
+
+Range change at the integrator's release
+   The first sequencer loaded range with gain at the end of cycle 0, so a range
+   change reached the range gates on the edge on which rst_int falls, and C_X
+   was joined or parked as the integrator's reset opened. The sequencer now
+   loads range on the falling clock edge in cycle 0, 2.5 us from either edge
+   of rst_int, through a load flag set on the rising edge before it. A load
+   enabled on that falling edge alone took a change just after rst_n was
+   asserted between a rising and a falling edge, before rst_int had been high
+   for half a period. The sequencer's bench checks the rule, and both earlier
+   loads are planted cases in its tests.

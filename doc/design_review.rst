@@ -401,7 +401,10 @@ extraction unless the text says schematic.
      - In the 1 pF range the y gate's deep n-well would couple vdd into in.
      - medium
      - The y gate's deep n-well on vcmd or none.
-     - Belongs to the 1 pF range, which is not built yet.
+     - The y gate's isolated p-well sits over a deep n-well on vcmd, so in the
+       1 pF range it faces vcmd, not vdd. supply_1pf carries the p-well's
+       junction capacitance to vcmd, since the kit's pw2dn diode leaves
+       ngspice's operating point singular (signoff/pending).
 
 Of the lesser findings, ota_out now leaves the core beside vint, the input
 pair's dummies sit on the units' rows and the sink degeneration resistors have
@@ -488,3 +491,37 @@ Changes to the architecture
        command source.
      - Case T4 above.
      - noise bench under the noise rows.
+   * - A digital input range1p selects C_F = 200 fF or 1 pF. C_X (four C_F
+       units) hangs between y, joined to in by the y gate, and x, joined to
+       vint by a transmission gate, and both are held at vcmd in the 200 fF
+       range. The sequencer registers range1p and drives the core's range port.
+     - The specification's later work names the range. Full scale becomes plus
+       or minus 2.5 nA at n = 1.
+     - frames_1pf (function_1pf_typical, function_1pf_corners,
+       nonlinearity_1pf, recovery_range), noise_1pf, supply_1pf, and both
+       ranges in integrator_loop and core_loop.
+   * - The y gate and the y hold gate are NMOS alone, the y gate 2 um wide, in
+       an isolated p-well on y over a deep n-well on vcmd.
+     - Built like the T-switch's inner gate (a 6 um NMOS and a 4.5 um PMOS),
+       the y gate's NMOS coupled vdd into in through its gate in the 1 pF
+       range: 2.37 pA at tt from the range switch's drivers alone (scratch
+       supply runs, design notes). A PMOS on in has its gate on vdd in the
+       200 fF range.
+     - supply_1pf and supply; the loop benches in both ranges.
+   * - The sequencer loads range on the falling clock edge in cycle 0, from a
+       load flag set on the rising edge before it.
+     - Loaded with gain at the end of cycle 0, a range change reached the
+       range gates on the edge on which rst_int falls, so C_X was switched as
+       the integrator's reset opened.
+     - The sequencer's self-checking bench, which checks that range changes
+       only at a falling edge with both stages in reset, and its planted cases
+       (tests/test_sequencer_bench.py).
+   * - The T-switch's charge-injection dummies are removed from in (case V3 of
+       the fourth round, taken with the 1 pF range).
+     - The first y gate added about a quarter to the junction area on in,
+       which by that proportion takes leakage_spread (1.929 of 2 pA at
+       ff_hot, extracted, with the dummies) past its limit. The estimate was
+       not simulated. Magic also counted the in net's junction area again on
+       each dummy (case T2).
+     - leakage and leakage_spread rows, and the frames bench's zero frame,
+       which carries the pedestal that CDS and the zero frame remove.
