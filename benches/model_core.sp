@@ -1,4 +1,4 @@
-* model_core: feedback capacitance, input capacitance and leakage of the integrator core
+* model_core: feedback capacitance, input capacitance and leakage of the integrator core in each range
 .include cells/bias_gen.spice
 .include cells/ota_fc.spice
 .include cells/tswitch.spice
@@ -7,7 +7,7 @@
 
 * core in the integration phase, its output on vint as at the top level
 xbias vdd 0 ibfc ibpa ibsi ibsf vref vdd bias_gen
-xcore in vint vint vcmd rst 0 ibfc vdd 0 integrator_core
+xcore in vint vint vcmd rst range ibfc vdd 0 integrator_core
 
 * Load the unused bias outputs with their amplifiers' reference diodes
 xloadpa ibpa ibpa vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
@@ -19,9 +19,19 @@ xloadsf ibsf ibsf vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26
 vsup vdd 0 {vdd}
 vcmdsrc vcmd 0 {vcmd_dc}
 
-* reset released through 1 kohm
+* reset released and range set per case, through 1 kohm
+.param range_level=0
 vrst rsts 0 0
 rrst rsts rst 1k
+vrange ranges 0 {range_level*vdd}
+rrange ranges range 1k
+
+* y gate's isolated p-well on its deep n-well, at the noise fixture's area and perimeter
+* In the 1 pF range y is in, so this junction's capacitance to vcmd is part of the core's C_in.
+* y is a port of the range switch, so its net is xcore.y. ngspice takes a name that is not a net
+* as a new floating node and only warns.
+.param pw2dn_area=60 pw2dn_perimeter=32
+cpw2dn xcore.y vcmd {sw_pw_dnw_cj*1e-12*pw2dn_area + 3.743e-16*sw_func_pw_dnw_cj*pw2dn_perimeter}
 
 * Hold in at vcmd and force vint from vcmd
 vhold in vcmd dc 0 ac 0
@@ -48,17 +58,23 @@ foreach offset 0.2 -0.2
   echo "leak_at_$offset = $&current"
 end
 
-* Drive vint, then in, at 10 kHz with vint at vcmd
-alter vforce dc = 0
-alter vforce acmag = 1
-ac lin 1 10k 10k
-let current = imag(i(vhold))
-echo "feedback_current = $&current"
-alter vforce acmag = 0
-alter vhold acmag = 1
-ac lin 1 10k 10k
-let current = imag(i(vhold))
-echo "input_current = $&current"
+* Drive vint, then in, at 10 kHz with vint at vcmd, in each range
+* reset undoes every alter, so each range sets its sources again.
+foreach level 0 1
+  alterparam range_level = $level
+  reset
+  alter vforce dc = 0
+  alter vforce acmag = 1
+  alter vhold acmag = 0
+  ac lin 1 10k 10k
+  let current = imag(i(vhold))
+  echo "feedback_current_range$level = $&current"
+  alter vforce acmag = 0
+  alter vhold acmag = 1
+  ac lin 1 10k 10k
+  let current = imag(i(vhold))
+  echo "input_current_range$level = $&current"
+end
 echo "frequency = 10000"
 .endc
 .end

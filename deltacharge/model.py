@@ -4,12 +4,12 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
 
-from deltacharge import cds, noise
+from deltacharge import cds, frames, noise
 
 BOLTZMANN = 1.380649e-23
 ELEMENTARY_CHARGE = 1.602176634e-19
@@ -34,6 +34,9 @@ FRAME_SHARE = 0.8
 # Lowest frequency of an rms figure, which bounds the flicker term's integral
 LOWEST_FREQUENCY = 1.0
 LEAKAGE_SWING = 0.2
+
+# C_F of each range by design, which the CDS reader takes, by range1p
+NOMINAL_C_F = frames.RANGE_C_F
 
 
 class ParameterError(ValueError):
@@ -104,6 +107,29 @@ class Sensor:
         return denominator / numerator
 
 
+def range_level(value):
+    """Return range1p as 0 or 1, refusing any other value."""
+    try:
+        known = not isinstance(value, bool) and value in NOMINAL_C_F
+    except TypeError:
+        known = False
+    if not known:
+        raise ParameterError(f"range1p must be 0 or 1, not {value!r}")
+    return int(value)
+
+
+@dataclass(frozen=True)
+class Range:
+    """What range1p changes in the channel: C_F and the core's own capacitance at in."""
+
+    c_f: float                  # feedback capacitance between in and vint (F)
+    c_core: float               # the core's own capacitance at in, C_F excluded (F)
+
+    def __post_init__(self):
+        checked("c_f", self.c_f)
+        checked("c_core", self.c_core, allow_zero=True)
+
+
 def input_admittance(sensor, c_amp):
     """Admittance at in seen by the amplifier's noise: the sensor's Y_M and s C_amp beside C_S."""
     sensor_admittance = sensor.admittance
@@ -121,10 +147,13 @@ def input_capacitance(c_core, sensor, c_wire=C_WIRE):
 
 @dataclass(frozen=True)
 class Channel:
-    """Parameters of the channel, each measured by a block simulation at one corner."""
+    """Parameters of the channel, each measured by a block simulation at one corner.
 
-    c_f: float                  # feedback capacitance between in and vint (F)
-    c_core: float               # the core's own capacitance at in, C_F excluded (F)
+    A range is C_F and the core's own C_in and nothing else, so every equation takes the two
+    from the range in use, which in_range selects.
+    """
+
+    ranges: tuple               # a Range for each range1p, 200 fF first
     gain_open: float            # ota_fc's open-loop gain at low frequency (V/V)
     unity: float                # ota_fc's unity-gain frequency with vint's load (Hz)
     leak_low: float             # current into in with vint 0.2 V below vcmd (A)
@@ -148,12 +177,16 @@ class Channel:
     c_wire: float = C_WIRE
     sensor: Sensor = field(default_factory=Sensor)
     hold_offset: float = 0.0    # offset of the V_f buffer less the V_i buffer's (V)
+    range1p: int = 0            # the range in use
 
     def __post_init__(self):
-        for name in ("c_f", "gain_open", "unity", "vref", "post_gain", "post_gain_10", "post_bandwidth_10",
+        if (not isinstance(self.ranges, tuple) or len(self.ranges) != len(NOMINAL_C_F)
+                or not all(isinstance(item, Range) for item in self.ranges)):
+            raise ParameterError(f"ranges must hold C_F and the core's C_in for each of the {len(NOMINAL_C_F)} ranges")
+        object.__setattr__(self, "range1p", range_level(self.range1p))
+        for name in ("gain_open", "unity", "vref", "post_gain", "post_gain_10", "post_bandwidth_10",
                      "post_noise_gain_10", "buffer_bandwidth", "vcmd", "c_hold"):
             checked(name, getattr(self, name))
-        checked("c_core", self.c_core, allow_zero=True)
         checked("c_wire", self.c_wire, allow_zero=True)
         for name in ("leak_low", "leak_high", "offset", "hold_offset"):
             checked(name, getattr(self, name), positive=False)
@@ -170,6 +203,22 @@ class Channel:
             raise ParameterError("the held samples need at least two levels, each with its error")
         if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
             raise ParameterError("hold levels must rise")
+
+    def in_range(self, range1p):
+        """The same channel with range1p set, which selects C_F and the core's own C_in."""
+        return replace(self, range1p=range_level(range1p))
+
+    @property
+    def c_f(self):
+        return self.ranges[self.range1p].c_f
+
+    @property
+    def c_core(self):
+        return self.ranges[self.range1p].c_core
+
+    @property
+    def nominal_c_f(self):
+        return NOMINAL_C_F[self.range1p]
 
     @property
     def c_in(self):
@@ -230,6 +279,10 @@ def channel_from_dict(data, source="parameters"):
         for name in ("hold_levels", "hold_errors"):
             if name in values:
                 values[name] = tuple(values[name])
+        if "ranges" in values:
+            if not isinstance(values["ranges"], list) or not all(isinstance(item, dict) for item in values["ranges"]):
+                raise ParameterError(f"{source}: ranges is not a list of tables")
+            values["ranges"] = tuple(Range(**item) for item in values["ranges"])
         return Channel(**values)
     except TypeError as error:
         raise ParameterError(f"{source}: {error}") from None
@@ -384,6 +437,8 @@ def integrator_bandwidth(channel):
 
 def channel_noise(channel, rate=10e3, gain=10):
     """The channel's input-referred rms noise and its parts, in A, at a sample rate and n = 10.
+
+    The figures are those of the channel's range, and channel.in_range(1) gives the 1 pF range's.
 
     The shot term takes the larger of the two measured leakage currents. Those are net currents
     into in, so two opposite junction currents that cancel leave less shot noise here than

@@ -23,6 +23,11 @@ SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "se
 
 CELLS = ("bias_gen", "integrator_core", "tgate", "ota_miller", "ota_post", "sequencer")
 FRAME_CURRENT = 100e-12
+CORE_FIGURES = ["leak_at_0.2", "leak_at_-0.2", "frequency"] + [
+    f"{kind}_current_range{level}" for level in model.NOMINAL_C_F for kind in ("feedback", "input")]
+# A measured C_F this far from its range's nominal is a range switch that did not act. The bound
+# is twice C_F's tolerance of about 15%, so the untrimmed corners pass.
+C_F_SPREAD = 0.3
 HOLD_LEVELS = (0.2, 0.275, 0.35, 0.425, 0.5, 0.575, 0.65, 0.725, 0.8)
 # Noise fits: the core and the post-amplifier above their 10 Gohm fixtures' poles and below their
 # own roll-off, the held sample below its buffer's, and vref over its filter
@@ -37,6 +42,7 @@ WORST_FIT = 0.25
 MID_BAND = 5e3
 # Read the post-amplifier's ramp just before each hold edge, where the S/H kick has not yet come
 BEFORE_HOLD = 0.1e-6
+NOISE_PARTS = ("window", "sampled", "post", "vref", "sample", "shot", "total")
 
 
 class SimulationError(RuntimeError):
@@ -292,6 +298,19 @@ def frame_steps(nodes, record):
     return steps_between(nodes[:, 0], nodes[:, 1], nodes[:, 2], record.t_i - BEFORE_HOLD, record.t_f - BEFORE_HOLD)
 
 
+def core_ranges(figures):
+    """C_F and the core's own C_in in each range, from model_core's currents into in."""
+    omega = 2 * np.pi * figures["frequency"]
+    ranges = []
+    for level, nominal in model.NOMINAL_C_F.items():
+        c_f = figures[f"feedback_current_range{level}"] / omega
+        if abs(c_f / nominal - 1) > C_F_SPREAD:
+            raise SimulationError(f"C_F is {c_f * 1e15:.1f} fF with range1p = {level}, more than "
+                                  f"{C_F_SPREAD:.0%} from {nominal * 1e15:.0f} fF")
+        ranges.append(model.Range(c_f, -figures[f"input_current_range{level}"] / omega - c_f))
+    return tuple(ranges)
+
+
 def error_pct(predicted, measured):
     """Difference of the model's CDS output from the transistors', as a share of theirs."""
     if measured == 0:
@@ -318,16 +337,19 @@ def measure(runner, vdd, temperature, frame_current=FRAME_CURRENT):
     """Run the block simulations and return the channel's parameters."""
     sensor = model.Sensor()
 
-    # Capacitances and leakage of the core
-    core = read_figures(runner.run("model_core") / "run.log",
-                        ["leak_at_0.2", "leak_at_-0.2", "feedback_current", "input_current", "frequency"])
-    omega = 2 * np.pi * core["frequency"]
-    c_f = core["feedback_current"] / omega
-    c_core = -core["input_current"] / omega - c_f
-    c_in = model.input_capacitance(c_core, sensor)
-    print(f"core: C_F {c_f * 1e15:.2f} fF, its own C_in {c_core * 1e15:.1f} fF, {c_in * 1e15:.1f} fF with the sensor "
-          f"and wire; leakage {core['leak_at_-0.2'] * 1e12:.4f} pA at -0.2 V, {core['leak_at_0.2'] * 1e12:.4f} pA "
+    # Capacitances of the core in each range, and its leakage
+    core = read_figures(runner.run("model_core") / "run.log", CORE_FIGURES)
+    ranges = core_ranges(core)
+    for level, item in enumerate(ranges):
+        c_in = model.input_capacitance(item.c_core, sensor)
+        print(f"core with range1p = {level}: C_F {item.c_f * 1e15:.2f} fF, its own C_in {item.c_core * 1e15:.1f} fF, "
+              f"{c_in * 1e15:.1f} fF with the sensor and wire", flush=True)
+    print(f"core leakage: {core['leak_at_-0.2'] * 1e12:.4f} pA at -0.2 V, {core['leak_at_0.2'] * 1e12:.4f} pA "
           f"at +0.2 V", flush=True)
+
+    # Take the 200 fF range's capacitances for the decks below, which all run in that range
+    c_f = ranges[0].c_f
+    c_in = model.input_capacitance(ranges[0].c_core, sensor)
 
     # Open loop, clamp offset and vref
     folder = runner.run("model_loop")
@@ -379,7 +401,7 @@ def measure(runner, vdd, temperature, frame_current=FRAME_CURRENT):
           f"{buffer_bandwidth / 1e6:.2f} MHz, fit within {miss:.0%}", flush=True)
 
     return model.Channel(
-        c_f=c_f, c_core=c_core, gain_open=gain_open, unity=unity,
+        ranges=ranges, gain_open=gain_open, unity=unity,
         leak_low=core["leak_at_-0.2"], leak_high=core["leak_at_0.2"], offset=loop["clamp_offset"],
         vref=loop["vref"], post_gain=post_gain, post_gain_10=post_gain_10, post_bandwidth_10=bandwidth,
         post_noise_gain_10=noise_gain_10, hold_levels=HOLD_LEVELS, hold_errors=errors,
@@ -427,6 +449,8 @@ def main(argv=None):
         vint_step, post_gain = frame_steps(wrdata.read(frame_folder / "model_frame_nodes.txt", columns=2), record)
 
         parts = model.channel_noise(channel)
+        channel_1pf = channel.in_range(1)
+        parts_1pf = model.channel_noise(channel_1pf)
         (folder / "model_parameters.json").write_text(json.dumps(asdict(channel), indent=2) + "\n")
     except (OSError, ValueError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -443,9 +467,14 @@ def main(argv=None):
     print(f"post-amplifier gain: model {channel.post_gain:.5f}, transistors {post_gain:.5f}", flush=True)
     print(f"model_mv = {predicted * 1e3:.5f}")
     print(f"transistor_mv = {measured * 1e3:.5f}")
-    print("note: the noise figures below are the model's, at n = 10 and 10 kS/s")
-    for name in ("window", "sampled", "post", "vref", "sample", "shot", "total"):
+    print("note: the noise figures below are the model's, at n = 10 and 10 kS/s, in the 200 fF range and then "
+          "in the 1 pF range")
+    print(f"c_f_ff = {channel.c_f * 1e15:.3f}")
+    for name in NOISE_PARTS:
         print(f"noise_model_{name}_pa = {parts[name] * 1e12:.4f}")
+    print(f"c_f_1pf_ff = {channel_1pf.c_f * 1e15:.3f}")
+    for name in NOISE_PARTS:
+        print(f"noise_model_1pf_{name}_pa = {parts_1pf[name] * 1e12:.4f}")
     print(f"error_pct = {error_pct(predicted, measured):.4f}")
     return 0
 
