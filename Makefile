@@ -141,6 +141,7 @@ MODEL_CORNERS := tt,ss_cold,ff_hot
 MODEL_SIM := signoff sim --corner $(MODEL_CORNERS)
 MODEL_RUN := $(MODEL_SIM) -j 1 --out $(MODEL_RECORDS)/model signoff/headstage.toml model
 MODEL_NOISE_RUN := $(MODEL_SIM) -j 2 --out $(MODEL_RECORDS)/noise signoff/headstage.toml noise
+MODEL_NOISE_1PF_RUN := $(MODEL_SIM) -j 2 --out $(MODEL_RECORDS)/noise_1pf signoff/headstage.toml noise_1pf
 MODEL_LINEARITY_RUN := $(MODEL_SIM) -j 2 --out $(MODEL_RECORDS)/linearity signoff/headstage.toml linearity
 
 .PHONY: model-records model-record-files
@@ -148,6 +149,7 @@ MODEL_LINEARITY_RUN := $(MODEL_SIM) -j 2 --out $(MODEL_RECORDS)/linearity signof
 model-records: all
 	$(MODEL_RUN)
 	$(MODEL_NOISE_RUN)
+	$(MODEL_NOISE_1PF_RUN)
 	$(MODEL_LINEARITY_RUN)
 	$(MAKE) --no-print-directory model-record-files
 
@@ -155,4 +157,4 @@ model-records: all
 model-record-files:
 	$(PYTHON) -m deltacharge.model_records $(MODEL_RECORDS) --out doc --corners $(MODEL_CORNERS) \
 		--command "make model-records" --command "$(MODEL_RUN)" --command "$(MODEL_NOISE_RUN)" \
-		--command "$(MODEL_LINEARITY_RUN)"
+		--command "$(MODEL_NOISE_1PF_RUN)" --command "$(MODEL_LINEARITY_RUN)"
