@@ -26,12 +26,7 @@ rrst rsts rst 1k
 vrange ranges 0 {range_level*vdd}
 rrange ranges range 1k
 
-* y gate's isolated p-well on its deep n-well, at the noise fixture's area and perimeter
-* In the 1 pF range y is in, so this junction's capacitance to vcmd is part of the core's C_in.
-* y is a port of the range switch, so its net is xcore.y. ngspice takes a name that is not a net
-* as a new floating node and only warns.
-.param pw2dn_area=60 pw2dn_perimeter=32
-cpw2dn xcore.y vcmd {sw_pw_dnw_cj*1e-12*pw2dn_area + 3.743e-16*sw_func_pw_dnw_cj*pw2dn_perimeter}
+.include benches/range_well.spice
 
 * Hold in at vcmd and force vint from vcmd
 vhold in vcmd dc 0 ac 0

@@ -63,11 +63,7 @@ rtrki trkis trki 1k
 vtrkf trkfs 0 {vdd}
 rtrkf trkfs trkf 1k
 
-* y gate's isolated p-well on its deep n-well, which the extraction does not carry
-* The kit's pw2dn diode leaves ngspice's operating point singular at its anode, so its zero-bias
-* junction capacitance, from the same kit parameters at the drawn area and perimeter, stands in.
-.param pw2dn_area=60 pw2dn_perimeter=32
-cpw2dn xcore.xrange.y vcmd {sw_pw_dnw_cj*1e-12*pw2dn_area + 3.743e-16*sw_func_pw_dnw_cj*pw2dn_perimeter}
+.include benches/range_well.spice
 
 * sensor with its bath on ground, apart from vcmd
 xsensor in cell 0 sensor

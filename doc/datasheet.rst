@@ -5,7 +5,8 @@ Deltacharge is one channel of a planar ion-channel sensor on SKY130. It holds
 the sensor electrode at a command voltage and measures the cell current with a
 capacitive-feedback integrator and correlated double sampling (CDS). The
 channel is built for 1.0 pA rms of input-referred noise at 10 kS/s over plus or
-minus 500 pA (n = 1) and plus or minus 50 pA (n = 10).
+minus 500 pA (n = 1) and plus or minus 50 pA (n = 10). A 1 pF range widens the
+full scale five times for larger cells and seal tests.
 
 Design
 ------
@@ -20,6 +21,13 @@ That inner gate sits in wells of its own tied to the midpoint (its PMOS in an
 n-well, its NMOS in an isolated p-well over a deep n-well at vdd), so its
 junctions on in also see only the clamp offset.
 
+In the 1 pF range a range switch joins C_X (800 fF, four units of C_F's own
+MIM drawn round it) across C_F. C_X hangs between two switched nodes: y, which
+an NMOS gate joins to in, and x, which a transmission gate joins to vint. In the
+200 fF range both are held at vcmd, so vint's swing draws no charge through
+C_X. The y gate sits in an isolated p-well tied to y over a deep n-well on
+vcmd, so its junctions on in see only the clamp offset in either range.
+
 An inverting switched-capacitor post-amplifier (ota_post with C1 = 1 pF and
 C2 = 1 pF or 100 fF) applies the gain n of 1 or 10. Two sample-and-hold stages
 (a transmission gate, C_H = 4 pF and a two-stage Miller buffer, ota_miller)
@@ -30,7 +38,25 @@ drives the phases from the 200 kHz clock.
 
 The cell current is
 
-   I_in = (C_F / n) (V_f - V_i) / dt,   with dt = 80 us.
+   I_in = (C_F / n) (V_f - V_i) / dt,   with dt = 80 us,
+
+where C_F is 200 fF or 1 pF as range1p selects.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - C_F
+     - Full scale at n = 1
+     - Full scale at n = 10
+   * - 200 fF (range1p = 0)
+     - 200 fF
+     - plus or minus 500 pA
+     - plus or minus 50 pA
+   * - 1 pF (range1p = 1)
+     - 1 pF
+     - plus or minus 2.5 nA
+     - plus or minus 250 pA
 
 CDS removes the reset charge, the offsets and the low-frequency noise of every
 stage up to the post-amplifier, because they are the same in both samples.
@@ -44,7 +70,7 @@ stage up to the post-amplifier, because they are the same in both samples.
     +--------+     +---+----------+-------+      +---+----------+-----+   |   +---------+ vf
                   vcmd +          + rst_int       vref+          + rst_post+---+ S/H f   +----
                                                                     gain      +---------+
-    clk, rst_n, gain10 --> sequencer --> rst_int, rst_post, gain, trk_i, trk_f, valid
+    clk, rst_n, gain10, range1p --> sequencer --> rst_int, rst_post, gain, range, trk_i, trk_f, valid
     bias_gen --> bias currents for every amplifier, vref = 0.5 V
 
 Ports
@@ -74,6 +100,9 @@ Ports
    * - gain10
      - digital input
      - 0 selects n = 1 (plus or minus 500 pA), 1 selects n = 10 (plus or minus 50 pA)
+   * - range1p
+     - digital input
+     - 0 selects C_F = 200 fF, 1 selects C_F = 1 pF (five times the full scale)
    * - vi, vf
      - analog output
      - Held samples, vref plus or minus 0.26 V, each drives 2 pF
@@ -85,8 +114,11 @@ Frame timing
 ------------
 
 Each frame is 20 cycles of the 200 kHz clock (100 us). The sequencer changes its
-outputs only on rising clock edges, so both hold instants come from identical
-flip-flops and dt is exactly 16 clock periods.
+phase outputs only on rising clock edges, so both hold instants come from
+identical flip-flops and dt is exactly 16 clock periods. The range bit is the
+one exception: it changes on the falling edge in cycle 0, 2.5 us from either
+edge of rst_int, so that C_X is joined or parked while both stages are in reset
+and is reset with C_F.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +136,7 @@ flip-flops and dt is exactly 16 clock periods.
      - 0
      - 0
      - done
-     - Both stages reset, gain10 is registered
+     - Both stages reset, range1p is registered on the falling edge and gain10 at the end of the cycle
    * - 1
      - 0
      - 1

@@ -760,13 +760,16 @@ Supply ripple through the held sample in the 1 pF range
    stays in signoff/pending with these attempts.
 
 The kit's deep n-well diode in the operating point
-   With the kit's pw2dn subcircuit between y and vcmd, every operating point
-   of the noise and supply benches failed (gmin and source stepping, then a
-   transient operating point), and a deck of the diode alone behind 1 Mohm
-   from 0.7 V gave a singular matrix at its anode. At zero bias the junction is
-   only its capacitance, so the benches carry that capacitance from the same
-   kit parameters (sw_pw_dnw_cj and sw_func_pw_dnw_cj) at the drawn area and
-   perimeter, and say so. The diode itself is listed in signoff/pending.
+   With the kit's pw2dn subcircuit between y and vcmd, the supply bench in the
+   1 pF range failed gmin and source stepping at every operating point and
+   fell back on ngspice's transient operating point, which took minutes for
+   each analysis. In the 200 fF range, where the hold gate ties y to vcmd, it
+   converged and read 0.857 pA at tt against 0.849 pA without it. A deck of the
+   diode alone behind 1 Mohm from 0.7 V gave a singular matrix at its anode. At
+   zero bias the junction is only its capacitance, so the benches carry that
+   capacitance from the same kit parameters (sw_pw_dnw_cj and
+   sw_func_pw_dnw_cj) at the drawn area and perimeter, and say so. The diode
+   itself is listed in signoff/pending.
 
 A bench node inside the core
    The first supply fixture tied the p-well's capacitance to xcore.xrange.y,

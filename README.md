@@ -12,7 +12,10 @@ T-switch whose midpoint is held at vcmd while open, so the gate next to the
 integration node sees almost no voltage and leaks almost nothing into C_F. An
 inverting switched-capacitor post-amplifier applies a gain n of 1 or 10, and two
 sample-and-hold stages keep the output just after reset (V_i) and 80 us later
-(V_f). The current is recovered as I = (C_F/n)(V_f - V_i)/dt.
+(V_f). The current is recovered as I = (C_F/n)(V_f - V_i)/dt. A digital input
+range1p joins a further 800 fF of the same MIM across C_F, which gives a 1 pF
+range with five times the full scale (plus or minus 2.5 nA at n = 1) for larger
+cells and seal tests.
 
 ```
   sensor          integrator_core               postamp                  sample_hold x2
@@ -22,7 +25,7 @@ sample-and-hold stages keep the output just after reset (V_i) and 80 us later
  +--------+     +---+----------+-------+      +---+----------+-----+   |   +---------+ vf
                vcmd +          + rst_int       vref+          + rst_post+---+ S/H f   +----
                                                                  gain      +---------+
- clk, rst_n, gain10 --> sequencer --> rst_int, rst_post, gain, trk_i, trk_f, valid
+ clk, rst_n, gain10, range1p --> sequencer --> rst_int, rst_post, gain, range, trk_i, trk_f, valid
  bias_gen --> bias currents for every amplifier, vref = 0.5 V
 ```
 
@@ -149,6 +152,7 @@ rewrites the table of results above and the datasheet's from the report.
 | clk | digital input | 200 kHz frame clock |
 | rst_n | digital input | Sequencer and reference reset, active low; hold low at least 200 us after the supply is up |
 | gain10 | digital input | 0 selects n = 1 (500 pA range), 1 selects n = 10 (50 pA range) |
+| range1p | digital input | 0 selects C_F = 200 fF, 1 selects C_F = 1 pF (2.5 nA range at n = 1, 250 pA at n = 10) |
 | vi, vf | analog output | Held samples, vref plus or minus 0.26 V, each drives 2 pF |
 | valid | digital output | High while vi and vf hold the same frame |
 
