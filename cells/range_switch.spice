@@ -12,16 +12,16 @@ xrange_tp range_t range_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 * Its devices and the y hold gate sit in wells tied to y (the PMOS in an n-well, the NMOS in a p-well
 * isolated by a deep n-well on vcmd), so every junction on in sees only the clamp offset. The deep
 * n-well is on vcmd, not vdd, because in the 1 pF range the p-well is on in.
-xy_n in range_t y y sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ in on the shared drain, about 2 kohm at ss_cold
-xy_p in range_b y y sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ conducts at the top of the vcmd range
+xy_n in range_t y y sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.99 as=1.86 pd=6.66 ps=13.24 $ in on the shared drain, about 2 kohm at ss_cold
+xy_p in range_b y y sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.7425 as=1.395 pd=5.16 ps=10.24 $ conducts at the top of the vcmd range
 
 * y hold gate, y to vcmd
 xyhold_n y range_b vcmd y sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only the y gate's leakage
 xyhold_p y range_t vcmd y sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched width
 
 * x gate, vint to x
-xx_n vint range_t x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.58 ps=21.16 $ conducts over the lower half of the vint swing
-xx_p vint range_b x vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=10.58 ps=21.16 $ conducts over the upper half
+xx_n vint range_t x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.32 as=2.48 pd=8.66 ps=17.24 $ conducts over the lower half of the vint swing
+xx_p vint range_b x vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ conducts over the upper half
 
 * x hold gate, x to vcmd
 xxhold_n x range_b vcmd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks C_X in the 200 fF range
