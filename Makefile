@@ -52,7 +52,8 @@ $(BUILD)/lvs/integrator_core.spice: cells/ota_fc.spice cells/tswitch.spice cells
 	cat $^ > $@
 
 # Draw the core from the kit's generated devices
-LAYOUT := layout/devices.py layout/ota_fc.py layout/tswitch.py layout/integrator_core.py
+LAYOUT := layout/devices.py layout/rows.py layout/ota_fc.py layout/tswitch.py layout/range_switch.py \
+	layout/integrator_core.py
 
 layout: $(BUILD)/gds/integrator_core.gds
 

@@ -16,18 +16,24 @@ def core():
 
 
 def test_in_holds_the_schematic_junctions(core):
-    # inner_n with the dummy's two terminals, and the same for the PMOS
+    # Inner gate's drain and the y gate's shared middle, each polarity
     found = junctions.junctions(core, "in")
-    assert found["n+"][0] == pytest.approx(1.74, rel=0.01)
-    assert found["n+"][1] == pytest.approx(13.74, rel=0.01)
-    assert found["p+"][0] == pytest.approx(2.61, rel=0.01)
-    assert found["p+"][1] == pytest.approx(19.74, rel=0.01)
+    assert found["n+"][0] == pytest.approx(0.87 + 0.99, rel=0.01)
+    assert found["n+"][1] == pytest.approx(6.58 + 6.66, rel=0.01)
+    assert found["p+"][0] == pytest.approx(1.305 + 0.7425, rel=0.01)
+    assert found["p+"][1] == pytest.approx(9.58 + 5.16, rel=0.01)
 
 
-def test_vint_holds_the_outer_gate(core):
+def test_vint_holds_the_outer_and_x_gates(core):
     found = junctions.junctions(core, "vint")
-    assert found["n+"][0] == pytest.approx(1.16, rel=0.01)
-    assert found["p+"][0] == pytest.approx(0.58, rel=0.01)
+    assert found["n+"][0] == pytest.approx(1.16 + 1.32, rel=0.01)
+    assert found["p+"][0] == pytest.approx(0.58 + 1.16, rel=0.01)
+
+
+def test_y_holds_the_y_gate_sources_and_hold(core):
+    found = junctions.junctions(core, "xrange/y")
+    assert found["n+"][0] == pytest.approx(1.86 + 0.29, rel=0.01)
+    assert found["p+"][0] == pytest.approx(1.395 + 0.29, rel=0.01)
 
 
 def test_unknown_net_fails(core):

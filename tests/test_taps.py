@@ -60,6 +60,14 @@ def test_well_tap_on_vdd_passes(tmp_path):
     assert taps.check(tap_cell(tmp_path / "tap.gds", label="vdd", well=True)) == []
 
 
+def test_well_tap_on_vcmd_passes_and_substrate_tap_fails(tmp_path):
+    # The y gate's deep n-well ring sits on vcmd; a substrate tap there would not
+    assert taps.check(tap_cell(tmp_path / "well.gds", label="vcmd", well=True)) == []
+    failures = taps.check(tap_cell(tmp_path / "substrate.gds", label="vcmd"))
+    assert len(failures) == 1
+    assert "not vss" in failures[0]
+
+
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         taps.check(tmp_path / "none.gds")
