@@ -1,43 +1,90 @@
 Integrator core layout
 ======================
 
-The integrator core (ota_fc, C_F, the T-switch and the 3 pF load) is drawn as
-one GDS, build/gds/integrator_core.gds, with top cell integrator_core. Every
-device is the kit's own: Magic's sky130 generators (magic::gencell, run
-headless) write each distinct device once under build/layout/, and the scripts
-in layout/ read those cells with gdstk, place copies and draw the wires between
-them as straight met1, met2 and met3 segments with the kit's vias.
+The integrator core (ota_fc, C_F, the four C_X units of the 1 pF range, the
+range switch, the T-switch and the 3 pF load) is drawn as one GDS,
+build/gds/integrator_core.gds, with top cell integrator_core. Every device is
+the kit's own: Magic's sky130 generators (magic::gencell, run headless) write
+each distinct device once under build/layout/, and the scripts in layout/
+read those cells with gdstk, place copies and draw the wires between them as
+straight met1 to met4 segments with the kit's vias.
+
+.. image:: integrator_core_layout.png
+
+The core is 202.1 by 199.2 um (40,258 um2).
 
 Floorplan
 ---------
 
-The input pair sits at the top left of the OTA column, as two rows of four
-units (ABBA over BAAB) with a dummy at each row end, whose diffusion lines up
-with the units' own. Its sources meet on one met1 strap between the rows, over
-the n-tap that ties the pair's own well to tail. The pair's cascodes and their
-replica share that well below the pair. The folding sinks follow as AB over
-BA, with their degeneration resistors to the left between two dummy resistors
-of the same size, then the NMOS cascodes (ABBA), the PMOS cascodes (ABBA) and
-the two loads inside an n-well ring at vdd, and at the far end the tail source, the
-bias mirror, the reference branches and their resistor strings. The bias
-lines of the references climb a met2 bus on the right of the OTA.
+The OTA column on the left is unchanged. The input pair sits at its top, as
+two rows of four units (ABBA over BAAB) with a dummy at each row end, whose
+diffusion lines up with the units' own. Its sources meet on one met1 strap
+between the rows, over the n-tap that ties the pair's own well to tail. The
+pair's cascodes and their replica share that well below the pair. The folding
+sinks follow as AB over BA, with their degeneration resistors to the left
+between two dummy resistors of the same size, then the NMOS cascodes (ABBA),
+the PMOS cascodes (ABBA) and the two loads inside an n-well ring at vdd, and
+at the far end the tail source, the bias mirror, the reference branches and
+their resistor strings. The bias lines of the references climb a met2 bus on
+the right of the OTA.
 
-The in net is one met3 track from the pin on the left edge over the pair's
-gates to the T-switch's inner gates. C_F (9.85 by 9.85 um) sits under that
-track between the pair and the T-switch, with its top plate raised to the
-track on met4 and its bottom plate joined to vint. The T-switch is one row of
-devices under a channel of met3 tracks, with its in devices at the end next to
-C_F and its delay resistors and capacitors beyond the row. The four load units
-are at the far right, and a p-tap ring at vss surrounds the whole core. The
-OTA's output climbs from its met3 column between the two cascode rows to met4,
-crosses the bias bus and runs under the load to a met3 column near the right
-edge, so it leaves the core 1.5 um below the vint pin.
+The in net is one met3 track at y = 9 um, from the pin on the left edge over
+the pair's gates to the in lines of the range switch and the T-switch, which
+lie on the same track. The five feedback units sit under it, right of the
+pair:
+
+.. code-block:: text
+
+           in track (met3) -------------------------------------
+             C_X a      | riser |      C_X b        y  vint vcmd range
+                         C_F  -- vint -->           bus columns
+             C_X c               C_X d
+
+C_F is at the centre and the four C_X units on its diagonals, 12.71 um apart
+in x and 11.25 um in y, so the centroid of C_X falls on C_F's centre in both
+directions. All five are the same generated cap_mim_m3_1 (9.85 by 9.85 um,
+top-plate contact over a fifth of the plate) in the same orientation, and the
+plates of neighbouring units are 1 um apart at their corners. C_F's top plate
+rises on a 1 um met4 riser between a and b to the in track, which passes
+3.1 um above the upper units. The nets leave the array through the gaps
+between the units:
+
+- vint leaves C_F's bottom plate on met3 between b and d to the bus columns.
+- y (the C_X top plates) runs on met4 down each column, joins the two columns
+  under the array and climbs the first bus column to the range switch's y
+  track. Only b's join crosses vint, on met4 over met3.
+- x (the C_X bottom plates) joins a to c and c to d plate to plate on met3,
+  d to b on met2 under vint, and b to the range switch's x track on met3.
+
+The bus columns between the array and the range switch carry y and vint on
+met4, vcmd on met3 and range on met2 up to the range switch's tracks. Under
+the rows, vint runs on met4 to the T-switch's vint column, which drops over
+the T-switch to the load. vcmd comes from its pin over the OTA's vcmd track,
+down beside the pair and under the array on met3 to its bus column, then under
+the rows to a met4 riser past the T-switch's right end, which lands on the
+T-switch's vcmd track. range comes from its pin down a met3 column at the
+right edge and under the rows to its bus column.
+
+The range switch and the T-switch are rows drawn by one shared drawer,
+layout/rows.py: the devices stand side by side with their diffusion tops in
+line, their gates leave on met1 to the left and every terminal rises on met2
+to a met3 track of the channel above, with in going on past the tracks to its
+own line. The range switch is mirrored against the T-switch, so that their in
+devices meet in the middle: left to right, the range switch's logic PMOS, its
+NMOS, its y gate's NMOS in the isolated p-well and its PMOS in their own
+n-well, then the T-switch's inner PMOS, inner NMOS, NMOS and PMOS. The
+T-switch's delay resistors and capacitors stand above its logic, right of the
+in line's end. The four load units are under the T-switch, and a p-tap ring
+at vss surrounds the whole core. The OTA's output runs on met4 under the load
+to a met3 column near the right edge, and leaves the core 1.5 um below the
+vint pin.
 
 Wells and taps
 --------------
 
-The T-switch's inner gate sits in wells on mid, so that every junction on in
-sees only in - mid. The row holds four well groups, left to right:
+The inner gate of the T-switch and the y gate of the range switch sit in
+wells on their own far node (mid and y), so that every junction on in sees
+only the clamp offset. The rows hold these well groups, left to right:
 
 .. list-table::
    :header-rows: 1
@@ -45,26 +92,53 @@ sees only in - mid. The row holds four well groups, left to right:
    * - Devices
      - Well
      - Tie
-   * - xdummy_p, xinner_p
+   * - xrange_bp, xrange_tp, xxhold_p, xx_p
+     - n-well
+     - n-tap ring at vdd
+   * - xx_n, xxhold_n, xrange_tn, xrange_bn
+     - substrate
+     - p-tap rail at vss under the row
+   * - xyhold_n, xy_n
+     - isolated p-well over a deep n-well
+     - p-tap ring on y; the deep n-well's n-well band and its n-tap ring on vcmd
+   * - xyhold_p, xy_p
      - n-well of their own
-     - n-tap ring, contacted to met1, on the mid track
-   * - xdummy_n, xinner_n
+     - n-tap ring on y
+   * - xinner_p
+     - n-well of its own
+     - n-tap ring on mid
+   * - xinner_n
      - isolated p-well over a deep n-well
      - p-tap ring on mid; the deep n-well's n-well band and its n-tap ring at vdd
-   * - outer, hold and logic NMOS
+   * - outer, hold and logic NMOS of the T-switch
      - substrate
      - p-tap rail at vss under the row
    * - logic PMOS, xhold_gp, xouter_p
      - n-well
      - n-tap ring at vdd
 
-The deep n-well reaches 1.1 um past the n-well hole on every side, and the
-n-well band over its edge reaches 0.45 um beyond it, which meets the kit's
-1.03 um and 0.4 um (nwell.5a, nwell.6). The inner PMOS's n-well on mid sits
-4.6 um from the deep n-well, past the 4.5 um of nwell.7. The p-tap ring sits
-0.6 um from the NMOS devices, so that Magic's p-well under them and under the
-ring is one region. The wells add no diffusion to in, which holds exactly
-the schematic's junctions (see below).
+The y gate's deep n-well and its ring are on vcmd, not vdd: in the 1 pF range
+its p-well is on in, and a deep n-well at vdd would couple supply ripple into
+the frame through the pw2dn junction. Its n-well on y stands 4.6 um from the
+deep n-well, past the 4.5 um of nwell.7, and 1.4 um from the T-switch's n-well
+on mid. Each deep n-well reaches 1.1 um past its n-well hole on every side,
+and the n-well band over its edge reaches 0.45 um beyond it, which meets the
+kit's 1.03 um and 0.4 um (nwell.5a, nwell.6). Each p-tap ring sits 0.6 um from
+its NMOS devices, so that Magic's p-well under them and under the ring is one
+region.
+
+In the range switch, y reaches its devices from below: the sources on y drop
+on met2 to the p-tap ring or the n-tap ring, the p-tap ring takes y from the y
+track at its left corner, and a short track (y_in) joins its right corner to
+the PMOS well's ring. The y hold NMOS drops its vcmd terminal to the deep
+n-well's ring, and the y hold PMOS takes vcmd from that ring's right corner
+on a short track (vcmd_y). So no y or vcmd track crosses an in stub.
+
+The benches carry the y gate's pw2dn junction by hand, because Magic does not
+extract it. The drawn isolated p-well (the deep n-well less its n-well band)
+is 5.43 by 6.42 um, 34.86 um2 with a perimeter of 23.70 um, in a deep n-well
+of 7.63 by 8.62 um. The T-switch's isolated p-well is 21.37 um2 with a
+perimeter of 19.24 um.
 
 Every tap is contacted to met1 and reaches a supply or a well's bias net
 through metal. The OTA's three substrate taps (in the sinks' gap, under the
@@ -76,12 +150,12 @@ pair's well is tied to tail, which is labelled xota/tail in the top cell.
 layout/taps.py checks this by KLayout connectivity on the flattened GDS, and
 tests/test_taps.py runs it on build/gds/integrator_core.gds (a missing GDS
 fails). A tap region passes if it reaches, through li and the metals, a net
-labelled vdd or vss, or one of the well bias nets xreset/mid and xota/tail,
-and a substrate tap must reach vss. Every n-well and every isolated p-well
-must hold a passing tap. On the GDS that this commit builds it finds 12 tap
-regions and 6 wells, and every one passes.
+labelled vdd or vss, or one of the well bias nets xreset/mid, xota/tail,
+xrange/y and vcmd, and a substrate tap must reach vss. Every n-well and every
+isolated p-well must hold a passing tap. On the GDS that this commit builds it
+finds 17 tap regions and 10 wells, and every one passes.
 
-The same check on the GDS of the earlier drawing fails, as it must
+The same check on the GDS of an earlier drawing fails, as it must
 (`python3 -m layout.taps build/gds/integrator_core.gds` in a clone built at
 that drawing, and tests/test_taps.py run there):
 
@@ -102,11 +176,18 @@ Junctions on in
 ---------------
 
 layout/junctions.py prints the drawn n+ and p+ source and drain diffusion on
-a labelled net. On in it gives 1.74 um2 and 13.74 um of n+ and 2.61 um2 and
-19.74 um of p+, exactly the schematic's. Magic's extraction gives each
-charge-injection dummy the whole net's area on one terminal beside its own,
-so the extracted netlist carries 3.045 um2 of n+ and 4.5675 um2 of p+ on in
-(`signoff extract signoff/integrator_core.toml integrator_core`).
+a labelled net. On in it gives 1.86 um2 and 13.24 um of n+ and 2.0475 um2 and
+14.74 um of p+, exactly the schematic's: xinner_n's drain and xy_n's middle,
+and xinner_p's drain and xy_p's middle. tests/test_drawn_junctions.py holds
+these figures and those of vint and y.
+
+The kit's generator puts the two gate contacts of a two-finger device with a
+gate under 0.26 um on opposite sides of the diffusion and spaces the gates
+wider for them, so the shared middle diffusion is 0.33 um long and the outer
+ones 0.31 um, where a one-finger device has 0.29 um. The cell file gives xy_n,
+xy_p and xx_n those drawn areas and perimeters (xy_n's middle 0.99 um2 rather
+than 0.87). xx_p, with a gate of 0.35 um, keeps 0.29 um, and the cell file now
+gives its perimeters as drawn.
 
 Departures from the floorplan
 -----------------------------
@@ -117,15 +198,30 @@ extracted devices in another model bin than the schematic's.
 
 The in net is not alone over its whole length. Inside the pair, its legs to
 the lower row's end units run 1.2 um from the vcmd legs and cross the vcmd
-track twice (met3 over met2), and near the T-switch the in track passes 1.2 um
-above the switch's first tracks (series_n, series_p and mid) for about 6 um.
-The extraction puts 4.38 fF between in and vint.
+track twice (met3 over met2). In each switch the in stubs rise through the
+switch's own channel: the T-switch's series_n, series_p and mid tracks and the
+range switch's range_b and range_t tracks cross them, and those gate nets
+switch only while the core is in reset. The in track itself has no other
+metal within 1.5 um beyond the pair, and nothing crosses it there. Its nearest
+neighbours are the upper C_X plates (x), 3.1 um below it over 37 um, and the
+T-switch's mid and series_n tracks, 4.9 um and 5.6 um below it over the inner
+gate. A KLayout connectivity pass on the GDS gave these distances.
 
-C_F's top plate is contacted over a fifth of its area (the generator's ccov of
-20). With full contact, Magic's extraction counts the met4 over the plate as
-9.2 fF of coupling to the bottom plate, which moved the three-frame figure at
-tt from 0.13% to 4.98% (design notes, "Feedback capacitance in the
-extraction").
+The in track is longer than before (from the pair to the T-switch's inner
+gate, about 100 um), because the array, the bus columns and the range switch
+now stand between them. The extraction puts 69.2 fF of wiring on in, 20.8 fF
+of it to vss, against 62.0 fF and 13.4 fF in the drawing before (extracted by
+`signoff extract` against its own schematic). Between
+in and vint it puts 3.11 fF (4.38 fF before, most of it the top-plate artefact
+below), between in and y 2.70 fF and between in and x 1.01 fF. In the 200 fF
+range y and x are parked at vcmd, so their share is load on in; in the 1 pF
+range y is in, and x is vint.
+
+C_F's top plate, and therefore every C_X top plate, is contacted over a fifth
+of its area (the generator's ccov of 20). With full contact, Magic's
+extraction counts the met4 over the plate as 9.2 fF of coupling to the bottom
+plate, which moved the three-frame figure at tt from 0.13% to 4.98% (design
+notes, "Feedback capacitance in the extraction").
 
 Ports
 -----
@@ -151,6 +247,9 @@ label purpose and the pin shape on its pin purpose.
    * - rst
      - right
      - met3
+   * - range
+     - right, 1.4 um below rst
+     - met3
    * - vint
      - right
      - met4
@@ -159,13 +258,15 @@ label purpose and the pin shape on its pin purpose.
      - met3
 
 The T-switch's nets series_n, hold_n and mid are also labelled in the top
-cell, as xreset/series_n, xreset/hold_n and xreset/mid. The extracted netlist
-is flat and takes the schematic's names when the layout matches. When it does
-not, as under a layout fault, only labels name the nets: a bench's
-v(xcore.xreset.series_n) finds a net labelled xreset/series_n, xreset_series_n
-or xreset.series_n, and fails on one labelled series_n alone. This was found
-with `signoff sim` of a probe deck on a copy of the layout whose rst track was
-cut.
+cell, as xreset/series_n, xreset/hold_n and xreset/mid, and so are the range
+switch's y and x tracks, as xrange/y and xrange/x. The extracted netlist is
+flat and takes the schematic's names when the layout matches, so those two
+nets are the core's own y and x there. When the layout does not match, as
+under a layout fault, only labels name the nets: a bench's
+v(xcore.xreset.series_n) finds a net labelled xreset/series_n,
+xreset_series_n or xreset.series_n, and fails on one labelled series_n alone.
+This was found with `signoff sim` of a probe deck on a copy of the layout
+whose rst track was cut.
 
 Building and checking
 ---------------------
@@ -174,86 +275,68 @@ Building and checking
 layout/plot.py, which draws doc/integrator_core_layout.png from that GDS.
 
 To check one block while you work on it, point a scratch configuration under
-build/ at its GDS (written by `python3 -m layout.ota_fc` or
-`python3 -m layout.tswitch`) and its cell file, and run `signoff extract`. For
-the whole core, run:
+build/ at its GDS (written by `python3 -m layout.ota_fc`,
+`python3 -m layout.tswitch` or `python3 -m layout.range_switch`) and its cell
+file, and run `signoff extract`. For the whole core, run:
 
 .. code-block:: sh
 
    signoff extract signoff/integrator_core.toml integrator_core
    signoff run signoff/integrator_core.toml --only drc,lvs
-   signoff sim signoff/integrator_core.toml core_loop --corner tt
+   signoff run signoff/integrator_core.toml
+   python3 -m pytest -q tests/test_taps.py tests/test_drawn_junctions.py tests/test_junctions.py
 
 Results
 -------
 
-The figures below come from the extracted layout, in the runs named, made on
-the GDS that this commit builds.
+The figures below come from the extracted layout of the GDS that this commit
+builds, in `signoff run signoff/integrator_core.toml -j 2`, which gave SIGNOFF
+PASS in 20 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Result
-     - Run
    * - DRC, Magic's full rules and the kit's KLayout deck
      - no violation
-     - `signoff run signoff/integrator_core.toml --only drc,lvs`
    * - LVS against build/lvs/integrator_core.spice
-     - match
-     - the same run
+     - 118 devices and 9 ports match
    * - Area
-     - 32288 um2 (162.1 by 199.2 um)
-     - the same run
-   * - core_pm, at least 55 deg
-     - 62.7 (tt), 67.2 (ss_cold), 57.8 (ff_hot)
-     - `signoff run signoff/integrator_core.toml`, which gave SIGNOFF PASS
+     - 40258 um2 (202.1 by 199.2 um)
+   * - core_pm, at least 55 deg, 200 fF range
+     - 62.80 (tt), 67.30 (ss_cold), 57.94 (ff_hot)
+   * - core_pm, 1 pF range
+     - 63.12 (tt), 67.51 (ss_cold), 58.37 (ff_hot)
    * - Planted fault cf_top_plate_via
-     - caught by LVS
-     - the same run
+     - caught by LVS (port in lacks one cap_mim_m3_1 top plate)
    * - Taps and wells tied through metal
-     - 12 of 12 tap regions, 6 of 6 wells
-     - `python3 -m pytest -q tests/test_taps.py`
-   * - Three-frame error at tt, at most 3%
-     - 2.2737%
-     - `signoff sim signoff/headstage.toml frames --corner tt`
+     - 17 of 17 tap regions, 10 of 10 wells
 
-The same bench on the schematic (`--schematic`) gave 63.7, 67.6 and 58.8 deg
-before the wells moved to mid; it was not run again.
+The drawing before this one gave 62.7, 67.2 and 57.8 deg in the 200 fF range.
 
-Changes for the lesser layout findings
---------------------------------------
-
-Three lesser findings of the design review's third round were fixed in the
-drawing, one at a time. After each change the core was rebuilt and passed
-DRC and LVS (`signoff run signoff/integrator_core.toml --only drc,lvs`), and
-the three-frame bench was run at tt on the extracted core with the rest of the
-channel as schematic (`signoff sim signoff/headstage.toml frames --corner tt`).
+Two channel benches were run at tt on the extracted core, with the rest of
+the channel as schematic (`signoff sim signoff/headstage.toml frames --corner
+tt`, and the same for frames_1pf):
 
 .. list-table::
    :header-rows: 1
 
-   * - Change
-     - What moved
-     - frames error at tt
-   * - none (the drawing before these changes)
-     - nothing
-     - 2.2736%
-   * - ota_out leaves the core on the right edge beside vint
-     - the output's met2 line to the left edge is gone, and a met4 run and a
-       met3 column take it to a met3 pin 1.5 um below the vint pin
-     - 2.2736%
-   * - pair dummies on the units' rows
-     - the four dummies, 0.72 um in y, toward their row's strap
-     - 2.2729%
-   * - degeneration dummies
-     - xdegen_a and xdegen_b 2.7 um to the left, with a dummy at each end of
-       the array
-     - 2.2737%
-
-The zero-frame reading stayed between -1.1591 and -1.1579 pA in these runs.
-Apart from the output's route, the pair's dummies and the degeneration
-array, nothing in the floorplan moved, and the core's outline and area are unchanged.
+   * - Bench at tt
+     - Figure
+     - Limit
+   * - frames, three-frame error
+     - 1.6661% (2.2737% on the drawing before), zero frame -1.1631 pA
+     - 3%
+   * - frames_1pf, error at the nominal 1 pF
+     - 2.2815%
+     - 3%
+   * - frames_1pf, nonlinearity over plus and minus 2.5 nA
+     - 0.0058%
+     - 0.3%
+   * - frames_1pf, recovery across the range change
+     - 0.1235%
+     - 3%
 
 Equivalent descriptions
 -----------------------
@@ -264,13 +347,15 @@ resistor as two of 17.015 um, and each delay resistor of the T-switch as four
 of 24.275 um. The segment lengths keep the total, heads included, equal to the
 single resistor's at tt. The large MOSFETs are drawn as several parallel
 devices (the sinks and cascodes in halves, the tail source in two halves),
-which LVS merges, so their schematic lines are unchanged.
+which LVS merges, so their schematic lines are unchanged. Magic extracts each
+finger of the range switch's two-finger gates as a device of its own, with
+half the shared middle diffusion, and LVS merges them in the same way.
 
 The cell file lists the degeneration dummies as two res_high_po of the
 degeneration resistors' size with both ends and the body on vss, so they carry
 no current and add no noise. The LVS comparison of `signoff extract` drops a
 device whose terminals all sit on one net, on both sides, so its match does
-not show these dummies or the pair's four (every terminal on tail). A copy of the core drawn without the
-resistor dummies still matched the cell file that lists them. Check them in
-the extracted netlist instead, which lists two sky130_fd_pr__res_high_po_1p41
-with every terminal on vss.
+not show these dummies or the pair's four (every terminal on tail). A copy of
+the core drawn without the resistor dummies still matched the cell file that
+lists them. Check them in the extracted netlist instead, which lists two
+sky130_fd_pr__res_high_po_1p41 with every terminal on vss.
