@@ -20,8 +20,8 @@ xy_n in range_t y y sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xyhold_n y range_b vcmd y sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only the y gate's leakage
 
 * x gate, vint to x
-xx_n vint range_t x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.58 ps=21.16 $ conducts over the lower half of the vint swing
-xx_p vint range_b x vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=10.58 ps=21.16 $ conducts over the upper half
+xx_n vint range_t x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.32 as=2.48 pd=8.66 ps=17.24 $ conducts over the lower half of the vint swing
+xx_p vint range_b x vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ conducts over the upper half
 
 * x hold gate, x to vcmd
 xxhold_n x range_b vcmd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks C_X in the 200 fF range
