@@ -11,7 +11,7 @@ straight met1 to met4 segments with the kit's vias.
 
 .. image:: integrator_core_layout.png
 
-The core is 202.1 by 199.2 um (40,258 um2).
+The core is 194.8 by 199.2 um (38,824 um2).
 
 Floorplan
 ---------
@@ -71,8 +71,8 @@ line, their gates leave on met1 to the left and every terminal rises on met2
 to a met3 track of the channel above, with in going on past the tracks to its
 own line. The range switch is mirrored against the T-switch, so that their in
 devices meet in the middle: left to right, the range switch's logic PMOS, its
-NMOS, its y gate's NMOS in the isolated p-well and its PMOS in their own
-n-well, then the T-switch's inner PMOS, inner NMOS, NMOS and PMOS. The
+NMOS, then its y gate and y hold gate, both NMOS, in the isolated p-well,
+then the T-switch's inner PMOS, inner NMOS, NMOS and PMOS. The
 T-switch's delay resistors and capacitors stand above its logic, right of the
 in line's end. The four load units are under the T-switch, and a p-tap ring
 at vss surrounds the whole core. The OTA's output runs on met4 under the load
@@ -101,9 +101,6 @@ only the clamp offset. The rows hold these well groups, left to right:
    * - xyhold_n, xy_n
      - isolated p-well over a deep n-well
      - p-tap ring on y; the deep n-well's n-well band and its n-tap ring on vcmd
-   * - xyhold_p, xy_p
-     - n-well of their own
-     - n-tap ring on y
    * - xinner_p
      - n-well of its own
      - n-tap ring on mid
@@ -119,25 +116,25 @@ only the clamp offset. The rows hold these well groups, left to right:
 
 The y gate's deep n-well and its ring are on vcmd, not vdd: in the 1 pF range
 its p-well is on in, and a deep n-well at vdd would couple supply ripple into
-the frame through the pw2dn junction. Its n-well on y stands 4.6 um from the
-deep n-well, past the 4.5 um of nwell.7, and 1.4 um from the T-switch's n-well
-on mid. Each deep n-well reaches 1.1 um past its n-well hole on every side,
+the frame through the pw2dn junction. The range switch ends on that deep
+n-well, so the T-switch stands 4.6 um further right, past the 4.5 um of
+nwell.7 to its n-well on mid. Each deep n-well reaches 1.1 um past its n-well hole on every side,
 and the n-well band over its edge reaches 0.45 um beyond it, which meets the
 kit's 1.03 um and 0.4 um (nwell.5a, nwell.6). Each p-tap ring sits 0.6 um from
 its NMOS devices, so that Magic's p-well under them and under the ring is one
 region.
 
 In the range switch, y reaches its devices from below: the sources on y drop
-on met2 to the p-tap ring or the n-tap ring, the p-tap ring takes y from the y
-track at its left corner, and a short track (y_in) joins its right corner to
-the PMOS well's ring. The y hold NMOS drops its vcmd terminal to the deep
-n-well's ring, and the y hold PMOS takes vcmd from that ring's right corner
-on a short track (vcmd_y). So no y or vcmd track crosses an in stub.
+on met2 to the p-tap ring, which takes y from the y track at its left corner.
+The y hold gate drops its vcmd terminal to the deep n-well's ring. So no y or
+vcmd track crosses an in stub. The y side has no PMOS, because a PMOS on in
+would hold its gate at vdd in the 200 fF range and couple supply ripple into
+in (design notes, the 1 pF range).
 
 The benches carry the y gate's pw2dn junction by hand, because Magic does not
 extract it. The drawn isolated p-well (the deep n-well less its n-well band)
-is 5.43 by 6.42 um, 34.86 um2 with a perimeter of 23.70 um, in a deep n-well
-of 7.63 by 8.62 um. The T-switch's isolated p-well is 21.37 um2 with a
+is 4.91 by 5.14 um, 25.24 um2 with a perimeter of 20.10 um, in a deep n-well
+of 7.11 by 7.34 um. benches/range_well.spice carries these figures. The T-switch's isolated p-well is 21.37 um2 with a
 perimeter of 19.24 um.
 
 Every tap is contacted to met1 and reaches a supply or a well's bias net
@@ -151,9 +148,9 @@ layout/taps.py checks this by KLayout connectivity on the flattened GDS, and
 tests/test_taps.py runs it on build/gds/integrator_core.gds (a missing GDS
 fails). A tap region passes if it reaches, through li and the metals, a net
 labelled vdd or vss, or one of the well bias nets xreset/mid, xota/tail,
-xrange/y and vcmd, and a substrate tap must reach vss. Every n-well and every
+y and vcmd, and a substrate tap must reach vss. Every n-well and every
 isolated p-well must hold a passing tap. On the GDS that this commit builds it
-finds 17 tap regions and 10 wells, and every one passes.
+finds 16 tap regions and 9 wells, and every one passes.
 
 The same check on the GDS of an earlier drawing fails, as it must
 (`python3 -m layout.taps build/gds/integrator_core.gds` in a clone built at
@@ -259,9 +256,9 @@ label purpose and the pin shape on its pin purpose.
 
 The T-switch's nets series_n, hold_n and mid are also labelled in the top
 cell, as xreset/series_n, xreset/hold_n and xreset/mid, and so are the range
-switch's y and x tracks, as xrange/y and xrange/x. The extracted netlist is
-flat and takes the schematic's names when the layout matches, so those two
-nets are the core's own y and x there. When the layout does not match, as
+switch's y and x tracks, as y and x, which are nets of the core itself
+(xcore.y and xcore.x in a bench). The extracted netlist is flat and takes the
+schematic's names when the layout matches. When the layout does not match, as
 under a layout fault, only labels name the nets: a bench's
 v(xcore.xreset.series_n) finds a net labelled xreset/series_n,
 xreset_series_n or xreset.series_n, and fails on one labelled series_n alone.
@@ -291,7 +288,7 @@ Results
 
 The figures below come from the extracted layout of the GDS that this commit
 builds, in `signoff run signoff/integrator_core.toml -j 2`, which gave SIGNOFF
-PASS in 20 s.
+PASS in about 20 s.
 
 .. list-table::
    :header-rows: 1
@@ -301,42 +298,22 @@ PASS in 20 s.
    * - DRC, Magic's full rules and the kit's KLayout deck
      - no violation
    * - LVS against build/lvs/integrator_core.spice
-     - 118 devices and 9 ports match
+     - 116 devices and 9 ports match
    * - Area
-     - 40258 um2 (202.1 by 199.2 um)
+     - 38824 um2 (194.8 by 199.2 um)
    * - core_pm, at least 55 deg, 200 fF range
-     - 62.80 (tt), 67.30 (ss_cold), 57.94 (ff_hot)
+     - 62.78 (tt), 67.29 (ss_cold), 57.92 (ff_hot)
    * - core_pm, 1 pF range
-     - 63.12 (tt), 67.51 (ss_cold), 58.37 (ff_hot)
+     - 63.05 (tt), 67.49 (ss_cold), 58.27 (ff_hot)
    * - Planted fault cf_top_plate_via
      - caught by LVS (port in lacks one cap_mim_m3_1 top plate)
    * - Taps and wells tied through metal
-     - 17 of 17 tap regions, 10 of 10 wells
+     - 16 of 16 tap regions, 9 of 9 wells
 
 The drawing before this one gave 62.7, 67.2 and 57.8 deg in the 200 fF range.
 
-Two channel benches were run at tt on the extracted core, with the rest of
-the channel as schematic (`signoff sim signoff/headstage.toml frames --corner
-tt`, and the same for frames_1pf):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench at tt
-     - Figure
-     - Limit
-   * - frames, three-frame error
-     - 1.6661% (2.2737% on the drawing before), zero frame -1.1631 pA
-     - 3%
-   * - frames_1pf, error at the nominal 1 pF
-     - 2.2815%
-     - 3%
-   * - frames_1pf, nonlinearity over plus and minus 2.5 nA
-     - 0.0058%
-     - 0.3%
-   * - frames_1pf, recovery across the range change
-     - 0.1235%
-     - 3%
+Every channel bench simulates this extraction. Their figures are in the
+datasheet's table of results, from the channel's sign-off run.
 
 Equivalent descriptions
 -----------------------

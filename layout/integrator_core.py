@@ -21,7 +21,8 @@ PITCH = (12.71, 11.25)
 # Columns between the units and the range switch, left to right, and their metals
 BUS_X = {"y": 70.9, "vint": 72.1, "vcmd": 73.3, "range": 74.5}
 RANGE_X = 74.6
-SWITCH_GAP = 1.4
+# The range switch ends on its deep n-well, which must clear the T-switch's n-well on mid by 4.5 um
+SWITCH_GAP = 4.6
 
 # Lines under the switch rows, and the column that takes vcmd from the OTA to the bus
 UNDER_Y = {"vint": -16.0, "vcmd": -17.5, "range": -19.0}
@@ -240,7 +241,7 @@ def build():
     for net in ("series_n", "hold_n", "mid"):
         top.label(f"xreset/{net}", "met3", switch_ports[net])
     for net in ("y", "x"):
-        top.label(f"xrange/{net}", "met3", range_ports[net])
+        top.label(net, "met3", range_ports[net])
     top.label("xota/tail", "met1", ota_ports["tail"])
     return top
 

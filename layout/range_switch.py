@@ -4,7 +4,7 @@ import sys
 
 from layout import tswitch
 from layout.devices import Drawing, box, generate
-from layout.rows import RAIL, Group, Row, iso_well, own_well, ring_stub, substrate_rail, vdd_well
+from layout.rows import RAIL, Group, Row, iso_well, ring_stub, substrate_rail, vdd_well
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -18,8 +18,7 @@ DEVICES = {
     "logic_p": (PFET, {"w": 0.84, "l": 0.15, "nf": 1, **MOS}),
     "park_n": (NFET, {"w": 1, "l": 0.15, "nf": 1, **MOS}),
     "park_p": (PFET, {"w": 1, "l": 0.15, "nf": 1, **MOS}),
-    "gate_yn": (NFET_LVT, {"w": 3, "l": 0.15, "nf": 2, **MOS}),
-    "gate_yp": (PFET, {"w": 2.25, "l": 0.15, "nf": 2, **MOS}),
+    "gate_yn": (NFET_LVT, {"w": 2, "l": 0.15, "nf": 1, **MOS}),
     "gate_xn": (NFET_LVT, {"w": 4, "l": 0.15, "nf": 2, **MOS}),
     "gate_xp": (PFET_LVT, {"w": 4, "l": 0.35, "nf": 2, **MOS}),
 }
@@ -41,15 +40,9 @@ ROW_ISO = [
     ("xyhold_n", "park_n", "range_b", "y", "vcmd"),
     ("xy_n", "gate_yn", "range_t", "y", "in"),
 ]
-ROW_OWN = [
-    ("xyhold_p", "park_p", "range_t", "y", "vcmd"),
-    ("xy_p", "gate_yp", "range_b", "y", "in"),
-]
 
-# Channel tracks, bottom first. The tracks that run on to the left, out of the row, lie highest;
-# y_in and vcmd_y join the y gate's two wells between the in stubs, so that no y or vcmd track
-# crosses an in stub.
-TRACKS = ["range_b", "range_t", "vcmd_y", "y_in", "range", "vcmd", "vint", "x", "y"]
+# Channel tracks, bottom first. The tracks that run on to the left, out of the row, lie highest.
+TRACKS = ["range_b", "range_t", "range", "vcmd", "vint", "x", "y"]
 LEFT_TRACKS = ("range", "vcmd", "vint", "x", "y")
 
 
@@ -57,8 +50,7 @@ def build(devices=None):
     devices = devices or generate(DEVICES, "build/layout/range_switch")
     top = Drawing("range_switch")
     groups = {"p": Group("p", ROW_P), "n": Group("n", ROW_N),
-              "iso": Group("iso", ROW_ISO, down={"y": "ring", "vcmd": "deep"}),
-              "own": Group("own", ROW_OWN, down={"y": "ring"}, alias={"vcmd": "vcmd_y"})}
+              "iso": Group("iso", ROW_ISO, down={"y": "ring", "vcmd": "deep"})}
     row = Row(top, devices, list(groups.values()), TRACKS, in_y=tswitch.IN_Y)
     ports = {}
 
@@ -73,21 +65,14 @@ def build(devices=None):
     top.via("met1", "met2", box(x, floor, 0.5, 0.5))
     ports["vss_floor"] = box(x, floor, 0.5, 0.5)
 
-    # Isolate the y gate's and y hold gate's NMOS in a p-well on y, over a deep n-well on vcmd
+    # Isolate the y gate and the y hold gate in a p-well on y, over a deep n-well on vcmd
     # The deep n-well is on vcmd, not vdd, because in the 1 pF range the p-well is on in.
     taps, ring = iso_well(top, groups["iso"])
     ring_stub(row, "y", taps[0] + 0.25, taps[3] - 0.41)
-    ring_stub(row, "y_in", taps[2] - 0.25, taps[3] - 0.41)
     ring_stub(row, "vcmd", ring[0] + 0.25, ring[3] - 0.41)
-    ring_stub(row, "vcmd_y", ring[2] - 0.25, ring[3] - 0.41)
     row.fall(groups["iso"])
     ports["iso"] = taps
     ports["deep"] = ring
-
-    # Give the y gate's and y hold gate's PMOS an n-well of their own on y
-    ring = own_well(top, groups["own"])
-    ring_stub(row, "y_in", ring[0] + 0.25, 0.99)
-    row.fall(groups["own"])
 
     ports.update(row.draw_tracks())
     return top, ports

@@ -15,7 +15,7 @@ NWELL, DNWELL = (64, 20), (64, 18)
 
 # Nets a tap may reach: the supplies, and the nets that bias a well on purpose
 SUPPLIES = ("vdd", "vss")
-WELL_NETS = ("xreset/mid", "xota/tail", "xrange/y", "vcmd")
+WELL_NETS = ("xreset/mid", "xota/tail", "y", "vcmd")
 
 
 def read_flat(gds):

@@ -16,12 +16,12 @@ def core():
 
 
 def test_in_holds_the_schematic_junctions(core):
-    # Inner gate's drain and the y gate's shared middle, each polarity
+    # Inner gate's drains and the y gate's NMOS drain
     found = junctions.junctions(core, "in")
-    assert found["n+"][0] == pytest.approx(0.87 + 0.99, rel=0.01)
-    assert found["n+"][1] == pytest.approx(6.58 + 6.66, rel=0.01)
-    assert found["p+"][0] == pytest.approx(1.305 + 0.7425, rel=0.01)
-    assert found["p+"][1] == pytest.approx(9.58 + 5.16, rel=0.01)
+    assert found["n+"][0] == pytest.approx(0.87 + 0.58, rel=0.01)
+    assert found["n+"][1] == pytest.approx(6.58 + 4.58, rel=0.01)
+    assert found["p+"][0] == pytest.approx(1.305, rel=0.01)
+    assert found["p+"][1] == pytest.approx(9.58, rel=0.01)
 
 
 def test_vint_holds_the_outer_and_x_gates(core):
@@ -30,10 +30,10 @@ def test_vint_holds_the_outer_and_x_gates(core):
     assert found["p+"][0] == pytest.approx(0.58 + 1.16, rel=0.01)
 
 
-def test_y_holds_the_y_gate_sources_and_hold(core):
-    found = junctions.junctions(core, "xrange/y")
-    assert found["n+"][0] == pytest.approx(1.86 + 0.29, rel=0.01)
-    assert found["p+"][0] == pytest.approx(1.395 + 0.29, rel=0.01)
+def test_y_holds_the_y_gate_source_and_hold_alone(core):
+    found = junctions.junctions(core, "y")
+    assert found["n+"][0] == pytest.approx(0.58 + 0.29, rel=0.01)
+    assert found["p+"][0] == pytest.approx(0, abs=1e-6)
 
 
 def test_unknown_net_fails(core):
