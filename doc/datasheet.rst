@@ -208,9 +208,10 @@ the flow times the kit's own slow and fast Liberty corners.
 The drawn core has its own sign-off, ``signoff run
 signoff/integrator_core.toml`` of 2026-12-23 on the current drawing. It passes
 Magic's DRC, the kit's KLayout DRC, LVS in netgen and its planted layout fault,
-and its reset loop on the extraction has 62.6, 67.2 and 57.8 deg of phase
-margin (core_pm, at least 55 deg) at tt, ss_cold and ff_hot. The core is 162.1
-by 199.2 um.
+and its reset loop on the extraction has 62.8, 67.3 and 57.9 deg of phase
+margin in the 200 fF range and 63.1, 67.5 and 58.3 deg in the 1 pF range
+(core_pm, at least 55 deg) at tt, ss_cold and ff_hot. The core is 194.8 by
+199.2 um.
 
 Three frames
 ~~~~~~~~~~~~
@@ -442,11 +443,12 @@ Layout
 
 .. image:: integrator_core_layout.png
 
-The integrator core (ota_fc, C_F, the T-switch and the 3 pF load on vint) is
-drawn from the kit's generated devices by layout/integrator_core.py, and is
-162.1 by 199.2 um. The input pair is a common-centroid array of eight units
-(ABBA over BAAB) with dummies, and C_F sits under the single in track between
-the pair and the T-switch. doc/integrator_core_layout.rst describes the
+The integrator core (ota_fc, C_F with the four C_X units, the range switch,
+the T-switch and the 3 pF load on vint) is drawn from the kit's generated
+devices by layout/integrator_core.py, and is 194.8 by 199.2 um. The input pair
+is a common-centroid array of eight units (ABBA over BAAB) with dummies. C_F
+sits under the single in track amid the four C_X units, which stand on its
+diagonals, so the 5 to 1 ratio is common-centroid. doc/integrator_core_layout.rst describes the
 floorplan, its departures from the plan and the ports. The plot is written by
 ``make layout-plot``.
 

@@ -787,3 +787,15 @@ Range change at the integrator's release
    asserted between a rising and a falling edge, before rst_int had been high
    for half a period. The sequencer's bench checks the rule, and both earlier
    loads are planted cases in its tests.
+
+Junction count on in without the dummies
+   With the T-switch's charge-injection dummies removed, no device on in has
+   its source and drain on one net, and the leakage bench at ff_hot reads
+   0.374 pA (leak_pa) and 0.622 pA (spread_pa) on the extracted core, the same
+   to three digits as on the schematic (``signoff sim`` of the leakage bench,
+   with and without --schematic). The drawn areas on in equal the schematic's
+   (tests/test_drawn_junctions.py). Magic's count of a shared net's junctions
+   no longer moves a figure, so that item is off the pending list. The aims of
+   0.5 pA and 1 pA for the two figures at ff_hot are met by the same run, with
+   in held at 4 mV from vcmd.
+

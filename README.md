@@ -83,12 +83,14 @@ Written by `python3 -m deltacharge.results` from build/signoff/headstage/report.
 
 The core's own sign-off, `signoff run signoff/integrator_core.toml`, passes
 DRC in Magic and in the kit's KLayout deck, LVS in netgen, its planted layout
-fault, and core_pm (62.6, 67.2 and 57.8 deg at tt, ss_cold and ff_hot on the
-extraction). Four planted faults (two in circuits, one in the layout, one in
-the logic) each fail their check. `signoff/pending` lists each open item with
-its reason: two faults of the extraction tool with the checks that stand in
-for them, the leakage aims, and the open gates of the post-amplifier and the
-sample-and-holds.
+fault, and core_pm in both ranges (62.8, 67.3 and 57.9 deg at tt, ss_cold
+and ff_hot on the extraction, in the 200 fF range, which is the lower). Four
+planted faults (two in circuits, one in the layout, one in the logic) each fail
+their check. `signoff/pending` lists each open item with its reason: two
+faults of the extraction tool with the checks that stand in for them, the open
+gates of the post-amplifier and the sample-and-holds, the 1 pF range's supply
+ripple and the kit's deep n-well diode, which the benches replace by its
+capacitance.
 
 ![Three frames at typical](doc/frames_tt.png)
 
