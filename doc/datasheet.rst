@@ -521,6 +521,24 @@ the recovery bench a 100 pA frame at n = 1 that follows a frame at n = 10 and a
 5 nA overload (a seal that breaks and rails the integrator) differs from an
 undisturbed 100 pA frame by at most 0.012%.
 
+Choose the 1 pF range (range1p = 1) for currents beyond plus or minus 500 pA,
+such as a large cell or a seal test, and the 200 fF range for everything that
+fits it. The 1 pF range reads five times the current for the same V_f - V_i,
+so its noise, its supply rejection and the S/H offset, referred to the input,
+are five times larger too (rows noise_1pf and supply_ripple_1pf in the table
+of results). Recover the current with C_F = 1 pF in that range. C_X is made of
+four units of C_F's own MIM drawn round it, so the ratio of the two ranges'
+C_F holds to the matching of those units, while both follow the same process
+tolerance. Set range1p before the frame in which you want the new range, as
+for gain10. The sequencer loads it on the falling clock edge in cycle 0, so
+the frame that starts after it is measured entirely in the new range, and
+C_X is reset with C_F. Take a zero frame in each range, because the zero
+frame's reading (the S/H offset and the reset pedestal) is a voltage that the
+reader refers through each range's own C_F. The frames_1pf bench runs two
+frames in the 200 fF range, five in the 1 pF range up to plus and minus 2.5
+nA, and a 100 pA frame in the 200 fF range again, which reads within the
+recovery_range row of the undisturbed 100 pA frame.
+
 C_F is untrimmed. The kit's MIM tolerance puts it between 175 fF (ff_hot) and
 227 fF (ss_cold), so the gain of an untrimmed channel is known to about 14%.
 Calibrate it with a known current or a known charge if you need the absolute
@@ -586,6 +604,14 @@ Limits
   C_F and n. The fixture's poles make that transfer read about 0.4% low, which
   raises the figure by as much. noise_nominal_pa is referred through
   C_F = 200 fF and n = 10 instead.
+- In the 1 pF range, 10 mV of supply ripple reads as several pA at n = 10,
+  over the project's own 1 pA row (supply_ripple_1pf, listed in
+  signoff/pending). The held sample follows vdd through the S/H buffer's
+  input pair, and the 1 pF range refers that five times larger. Supply the
+  channel from a regulator whose ripple is well below 10 mV in the CDS band if
+  you use that range.
+- The benches carry the y gate's deep n-well junction as its zero-bias
+  capacitance, not as the kit's pw2dn diode (signoff/pending).
 - C_F is untrimmed, as above.
 - The offset between the two S/H buffers is not removed by CDS and needs the
   zero frame.
