@@ -221,12 +221,14 @@ Three frames
 The plot shows vint, vpost, vi and vf of the frames bench at tt (``make
 frames``, extracted core), with 0, +100 pA and -300 pA in three successive
 frames at n = 1. In the clean-clone sign-off run the CDS reader recovers
--1.158, 96.568 and -294.595 pA, so the 100 pA and -300 pA frames read 2.27%
-and 1.42% low after the zero frame is subtracted. The zero frame's own reading
+-1.163, 97.171 and -296.423 pA, so the 100 pA and -300 pA frames read 1.67%
+and 1.58% low after the zero frame is subtracted. The zero frame's own reading
 (-1.16 pA) carries the reset pedestal on vint and the S/H offset, and the
-subtraction removes both. At tt the extraction adds 4.38 fF between in and
-vint to C_F, most of which is the tool fault listed in signoff/pending, and
-that is most of the error. At the other corners the error is C_F's MIM tolerance (227 fF at ss_cold
+subtraction removes both. The T-switch has no charge-injection dummies, so the
+pedestal is larger than before, and CDS and the zero frame remove it all the
+same. At tt the extraction adds 3.11 fF between in and vint to C_F, most of
+which is the tool fault listed in signoff/pending, and that is most of the
+error. At the other corners the error is C_F's MIM tolerance (227 fF at ss_cold
 and 175 fF at ff_hot, against the 200 fF that the reader divides by).
 
 Noise
@@ -249,33 +251,66 @@ Biomedical Applications", Section II.C).
      - ss_cold
      - ff_hot
    * - Integration phase, noise_int_pa
-     - 0.178
-     - 0.170
-     - 0.189
+     - 0.177
+     - 0.169
+     - 0.188
    * - One held sample, noise_sample_pa
      - 0.047
-     - 0.043
-     - 0.053
+     - 0.042
+     - 0.052
    * - Row figure, noise_pa
-     - 0.190
-     - 0.180
-     - 0.203
+     - 0.189
+     - 0.179
+     - 0.202
    * - The same referred through the nominal C_F/n, noise_nominal_pa
      - 0.185
      - 0.155
      - 0.223
    * - Measured C_F/n, noise_cf_per_n_ff
-     - 20.56 fF
-     - 23.26 fF
-     - 18.25 fF
+     - 20.43 fF
+     - 23.14 fF
+     - 18.12 fF
    * - Reset phase, removed by CDS, noise_reset_pa
-     - 0.093
-     - 0.094
      - 0.092
+     - 0.093
+     - 0.091
    * - Both phases summed, noise_sum_pa
-     - 0.201
-     - 0.194
-     - 0.210
+     - 0.200
+     - 0.193
+     - 0.209
+
+In the 1 pF range (noise_1pf, same run) the reader multiplies every voltage at
+vpost by five times the C_F, so the post-amplifier's and the held samples'
+noise, which do not change with the range, are referred five times larger,
+while the sampled amplifier noise grows less, because (1 + C_in/C_F) falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 1 pF range at n = 10 (pA rms, .noise estimate, extracted core, clean-clone sign-off run)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Integration phase, noise_int_pa
+     - 0.512
+     - 0.514
+     - 0.500
+   * - One held sample, noise_sample_pa
+     - 0.236
+     - 0.212
+     - 0.264
+   * - Row figure, noise_pa (noise_1pf, at most 1 pA)
+     - 0.611
+     - 0.595
+     - 0.624
+   * - Command source's share, noise_cmd_pa
+     - 0.202
+     - 0.193
+     - 0.187
+   * - Measured C_F/n, noise_cf_per_n_ff
+     - 102.75 fF
+     - 116.29 fF
+     - 91.19 fF
 
 .. image:: noise_spectra_tt.png
 
@@ -318,17 +353,17 @@ the two CDS outputs were:
      - ss_cold
      - ff_hot
    * - Model
-     - 38.854 mV
-     - 34.279 mV
-     - 44.268 mV
+     - 39.096 mV
+     - 34.467 mV
+     - 44.583 mV
    * - Transistors (extracted)
-     - 38.846 mV
-     - 34.275 mV
-     - 44.251 mV
+     - 39.087 mV
+     - 34.463 mV
+     - 44.575 mV
    * - Difference, error_pct
-     - 0.022%
+     - 0.021%
      - 0.010%
-     - 0.040%
+     - 0.019%
 
 The difference that remains is mostly the held-sample error, which the model
 takes from a sample-and-hold driven from 1 kohm.
@@ -336,7 +371,7 @@ takes from a sample-and-hold driven from 1 kohm.
 The model's noise parts at n = 10 and 10 kS/s below come from a ``make
 model-records`` run made before the holds grew to 4 pF and ota_post's body
 moved. doc/model_records.rst holds the rerun on the current design. The last
-three rows come from the clean-clone sign-off run.
+four rows come from the clean-clone sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -370,13 +405,17 @@ three rows come from the clean-clone sign-off run.
      - 0.162
      - 0.203
    * - Total, model, sign-off run (noise_model_total_pa)
-     - 0.170
-     - 0.162
-     - 0.190
+     - 0.169
+     - 0.161
+     - 0.189
    * - noise_pa without the command source's share, .noise estimate
-     - 0.174
-     - 0.166
-     - 0.188
+     - 0.173
+     - 0.165
+     - 0.187
+   * - 1 pF range, total, model, sign-off run (noise_model_1pf_total_pa)
+     - 0.579
+     - 0.562
+     - 0.620
 
 The sampled voltage term dominates at every corner, with 65% of the model's
 noise power at tt, 64% at ss_cold and 73% at ff_hot. ota_fc's voltage noise
@@ -385,13 +424,16 @@ factor is above 2. V_i and V_f sample it through the chain's bandwidth, so the
 integration window does not average it. The window term of equation 11 is
 about a tenth of the total. The model has no command source, so it is compared
 with noise_pa less the command source's share in quadrature. Both now refer
-through the corner's own C_F and n, and on that one basis they agree within 2%
-at every corner (0.98, 0.98 and 1.01). The earlier ratios of 0.95, 1.08 and
+through the corner's own C_F and n, and on that one basis they agree within 3%
+at every corner (0.98, 0.98 and 1.01 in the clean-clone sign-off run). In the
+1 pF range no term carries half of the model's noise power: the
+post-amplifier, the two held samples and the sampled term each carry about a
+quarter to a third (doc/model.rst). The earlier ratios of 0.95, 1.08 and
 0.85 compared a model on the corner's C_F with an estimate on the nominal one.
 
 .. image:: model_noise_rate.png
 
-The plot, from the same record, compares the channel at n = 10 with a
+The plot, from the same record, shows both ranges and compares the channel at n = 10 with a
 resistive-feedback TIA of R_F = 25 Mohm, the same amplifier noise and the same
 sensor, integrated from 1 Hz to half the sample rate. The TIA's 4kT/R_F alone
 is 25.7 fA/rtHz at 27 C.
@@ -497,9 +539,9 @@ settles to within 0.1 mV about 164 us after the start of a 10 us ramp from zero
 at ss_cold and 110 us at ff_hot. Through the filter it would take about 2 ms.
 Every bias current is within 5% of its final value 9 us after the ramp starts.
 Released after 200 us, the channel's first frame that valid marks (100 pA at
-n = 1) reads within 0.006% of the same frame in a settled channel (powerup
-bench, extracted core, -0.0054% at tt, 0.0018% at ss_cold and -0.0011% at
-ff_hot). Read vi and vf while
+n = 1) reads within 0.007% of the same frame in a settled channel (powerup
+bench, extracted core, clean-clone sign-off run: -0.0069% at tt, 0.0059% at
+ss_cold and -0.0032% at ff_hot). Read vi and vf while
 valid is high, and recover the current as (C_F/n)(V_f - V_i)/dt with
 C_F = 200 fF and dt = 80 us.
 
@@ -508,10 +550,10 @@ gain. The two S/H buffers are different amplifiers, so the difference of their
 offsets stays in V_f - V_i as a fixed current of up to 8.1 pA at n = 1 and
 0.8 pA at n = 10 (mean plus 3 sigma of mismatch). The leakage into the
 integration node is set by the clamp offset, not by vint, so the zero frame
-removes it. With in 4 mV from vcmd (the clamp offset's 3 sigma) it is at most
-0.57 pA at ff_hot with the drawn junction areas (leakage bench on the
-schematic). The extracted core reads 1.24 pA, because Magic counts the in
-net's junction area again on each charge-injection dummy.
+removes it. With in 4 mV from vcmd it is at most 0.37 pA at ff_hot on the
+extracted core (leakage bench, clean-clone sign-off run), the same as on the
+schematic, and 0.62 pA with either junction polarity's saturation current
+doubled.
 
 Set gain10 before the frame in which you want the new gain. It is registered in
 cycle 0 and only changes while the post-amplifier is in reset, so the frame that
@@ -565,17 +607,17 @@ stretch row.
      - ss_cold
      - ff_hot
    * - noise_pa, with the command source
-     - 0.190
-     - 0.180
-     - 0.203
+     - 0.189
+     - 0.179
+     - 0.202
    * - Command source's share, noise_cmd_pa
      - 0.077
      - 0.071
      - 0.077
    * - At twice the source's density, noise_cmd2x_pa
-     - 0.233
-     - 0.218
-     - 0.243
+     - 0.232
+     - 0.217
+     - 0.242
 
 Supply ripple reaches V_f - V_i whenever it moves between the two holds, so
 CDS passes it with the weight |2 sin(pi f dt)|, which peaks at 6.25 kHz and

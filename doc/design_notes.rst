@@ -799,3 +799,13 @@ Junction count on in without the dummies
    0.5 pA and 1 pA for the two figures at ff_hot are met by the same run, with
    in held at 4 mV from vcmd.
 
+
+Clamp offset after the range switch joined the core
+   In the clean-clone sign-off run with the range switch in place, the clamp
+   offset's mean plus and minus 3 sigma over 30 fixed-seed samples reads
+   -5.14 and 4.81 mV, against -2.96 and 2.97 mV in the run before, inside the
+   specification's 8 mV. The core in reset adds no new path from the range
+   switch to in at DC (the y gate is open and its wells sit at the clamp
+   offset), and the cause of the wider spread was not traced. The new sigma
+   (1.66 mV) is near the 1.8 mV that the plan's offset budget gives for the
+   input pair and the folding devices, where the earlier 0.99 mV was under it.

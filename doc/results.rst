@@ -1,6 +1,6 @@
 .. Written by python3 -m deltacharge.results from build/signoff/headstage/report.json; do not edit by hand.
 
-Sign-off verdict of that run: PASS.
+Sign-off verdict of that run: OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -14,37 +14,37 @@ Sign-off verdict of that run: PASS.
      - Status
    * - Input-referred noise at 10 kS/s with CDS, n = 10 (.noise estimate)
      - at most 1 pA
-     - 0.1901 pA
-     - 0.1801 pA
-     - 0.203 pA
+     - 0.1891 pA
+     - 0.1793 pA
+     - 0.202 pA
      - schematic
      - met
    * - Nonlinearity over +-500 pA at n = 1, share of 500 pA full scale
      - at most 0.3 %
      - 0.0091 %
-     - 0.0026 %
-     - 0.0686 %
+     - 0.0028 %
+     - 0.0684 %
      - schematic
      - met
    * - Integration-node leakage error, output 0.2 V from reset level
      - at most 10 pA
      - 
      - 
-     - 1.244 pA
+     - 0.3737 pA
      - schematic
      - met
    * - Clamp offset, untrimmed, mean +- 3 sigma of mismatch
      - -8 to 8 mV
-     - -2.964 mV and 2.965 mV (3sigma of 30 samples)
+     - -5.141 mV and 4.806 mV (3sigma of 30 samples)
      - 
      - 
      - schematic
      - met
    * - Integrator phase margin in reset (unity feedback) with the sensor model
      - at least 55 deg
-     - 65.88 deg
-     - 70.45 deg
-     - 60.57 deg
+     - 65.93 deg
+     - 70.49 deg
+     - 60.65 deg
      - schematic
      - met
    * - Channel power, frame average
@@ -56,37 +56,37 @@ Sign-off verdict of that run: PASS.
      - met
    * - Channel model against transistors, CDS output for 100 pA at n = 1
      - at most 2 %
-     - 0.0224 %
+     - 0.0208 %
      - 0.0098 %
-     - 0.04 %
+     - 0.0189 %
      - schematic
      - met
    * - Input-referred noise at 10 kS/s with CDS, n = 10 (.noise estimate)
      - at most 0.5 pA (stretch)
-     - 0.1901 pA
-     - 0.1801 pA
-     - 0.203 pA
+     - 0.1891 pA
+     - 0.1793 pA
+     - 0.202 pA
      - schematic
      - stretch, not judged
    * - Integration-node leakage error, output 0.2 V from reset level
      - at most 2 pA (stretch)
      - 
      - 
-     - 1.244 pA
+     - 0.3737 pA
      - schematic
      - stretch, not judged
    * - Three frames at n = 1 (0, 100 pA, -300 pA), worst error of the recovered current
      - at most 3 %
-     - 2.274 %
+     - 1.666 %
      - 
      - 
      - schematic
      - met
    * - Three frames at n = 1, worst error of the recovered current, untrimmed C_F
      - at most 20 %
-     - 2.274 %
-     - 13.75 %
-     - 11.38 %
+     - 1.666 %
+     - 13.27 %
+     - 12.18 %
      - schematic
      - met
    * - Post-amplifier phase margin, n = 1 and n = 10, tracking and holding load
@@ -105,9 +105,9 @@ Sign-off verdict of that run: PASS.
      - met
    * - Bias current within 5% of final after the supply ramp
      - at most 20 us
-     - 7.897 us
-     - 8.918 us
-     - 6.925 us
+     - 7.889 us
+     - 8.939 us
+     - 6.926 us
      - schematic
      - met
    * - Sequencer self-checking bench and reset test, failures
@@ -119,14 +119,14 @@ Sign-off verdict of that run: PASS.
      - met
    * - Sequencer worst setup slack, slow and fast corners
      - at least 0 ns
-     - 1500 ns
+     - 1498 ns
      - 
      - 
      - command bench
      - met
    * - Sequencer worst hold slack, slow and fast corners
      - at least 0 ns
-     - 0.285 ns
+     - 0.279 ns
      - 
      - 
      - command bench
@@ -140,44 +140,44 @@ Sign-off verdict of that run: PASS.
      - met
    * - Five frames at n = 10 (0, -50, -25, 25 and 50 pA), worst error of the recovered current, untrimmed C_F
      - at most 20 %
-     - 2.59 %
-     - 14.28 %
-     - 10.14 %
+     - 1.984 %
+     - 13.81 %
+     - 10.93 %
      - schematic
      - met
    * - Integration-node leakage, in at vcmd and 4 mV either side, vint 0.2 V either side, with the n+ or the p+ junction current on in doubled
      - at most 2 pA
      - 
      - 
-     - 1.929 pA
+     - 0.6223 pA
      - schematic
      - met
    * - Nonlinearity over +-50 pA at n = 10, share of 50 pA full scale
      - at most 0.3 %
-     - 0.0761 %
-     - 0.1802 %
-     - 0.2663 %
+     - 0.0766 %
+     - 0.1812 %
+     - 0.2699 %
      - schematic
      - met
    * - Input-referred current of 10 mV peak on vdd at n = 10, worst over 10 Hz to 10 MHz with the CDS weight
      - at most 1 pA
-     - 0.829 pA
-     - 0.9544 pA
-     - 0.7108 pA
+     - 0.861 pA
+     - 0.9798 pA
+     - 0.7096 pA
      - schematic
      - met
    * - 100 pA at n = 1 after a 30 pA frame at n = 10 and a 5 nA overload, change from the undisturbed 100 pA frame
      - at most 3 %
-     - 0.0079 %
-     - 0.0054 %
-     - 0.023 %
+     - 0.0081 %
+     - 0.0058 %
+     - 0.0229 %
      - schematic
      - met
    * - 100 pA at n = 1 in the first frame after power-up, rst_n released 200 us after the supply is up, change from the settled channel's frame
      - -1 to 1 %
-     - -0.0047 %
-     - 0.0048 %
-     - -0.0033 %
+     - -0.0069 %
+     - 0.0059 %
+     - -0.0032 %
      - schematic
      - met
    * - Offset between the two sample-and-hold stages referred to the input current at n = 1, mean +- 3 sigma of mismatch
@@ -187,3 +187,45 @@ Sign-off verdict of that run: PASS.
      - 
      - schematic
      - met
+   * - 1 pF range at n = 1 (0, +-1.25 nA, +-2.5 nA), worst error of the recovered current at the nominal 1 pF
+     - at most 3 %
+     - 2.255 %
+     - 
+     - 
+     - schematic
+     - met
+   * - 1 pF range at n = 1 (0, +-1.25 nA, +-2.5 nA), worst error of the recovered current, untrimmed C_F
+     - at most 20 %
+     - 2.255 %
+     - 13.75 %
+     - 11.37 %
+     - schematic
+     - met
+   * - Nonlinearity over +-2.5 nA at n = 1 in the 1 pF range, share of 2.5 nA full scale
+     - at most 0.3 %
+     - 0.0057 %
+     - 0.0036 %
+     - 0.0638 %
+     - schematic
+     - met
+   * - 100 pA at n = 1 in the 200 fF range after five 1 pF frames up to 2.5 nA, change from the undisturbed 100 pA frame
+     - at most 3 %
+     - 0.1238 %
+     - 0.0674 %
+     - 0.1688 %
+     - schematic
+     - met
+   * - Input-referred noise at 10 kS/s with CDS, n = 10, in the 1 pF range (.noise estimate)
+     - at most 1 pA
+     - 0.6113 pA
+     - 0.5951 pA
+     - 0.6239 pA
+     - schematic
+     - met
+   * - Input-referred current of 10 mV peak on vdd at n = 10 in the 1 pF range, worst over 10 Hz to 10 MHz with the CDS weight
+     - at most 1 pA
+     - 5.172 pA
+     - 5.848 pA
+     - 4.414 pA
+     - schematic
+     - missed

@@ -1,22 +1,23 @@
 Run time
 ========
 
-The clean-clone run of ``.ci/run`` on 2026-12-23 (commit d222fd9, empty HOME,
-8 cores, nothing else running) took 19 min 6 s of wall time and 135 CPU
-minutes (8080 s user and 57 s system time from ``/usr/bin/time``). Both
-configurations ended in SIGNOFF PASS. A second clean-clone run on commit
-d2f7216, with the core's lesser layout findings drawn, took 19 min 15 s and
-8057 s of user time, also with SIGNOFF PASS for both. The table comes from the
-first run. The channel's sign-off runs with 16 jobs,
-so the long benches share the cores from the start.
+The clean-clone run of ``.ci/run`` on 2026-12-23 (commit 7d88ebf, empty HOME,
+8 cores, nothing else running) took 31 min 51 s of wall time and 197 CPU
+minutes (11728 s user and 72 s system time from ``/usr/bin/time``). The core's
+configuration ended in SIGNOFF PASS and the channel's in SIGNOFF OPEN, with
+supply_ripple_1pf the only failing row, as signoff/pending lists it. The
+channel's sign-off runs with 16 jobs, so the long benches share the cores from
+the start, and its spec group took 1784 s.
 
 The table gives the CPU minutes of each bench's ngspice processes at each
 corner in that run. They were read from /proc every 2 s while the run went on,
 so a process that lived under 2 s is missed and every figure can be up to 2 s
-low. Benches that solve only operating points or .ac sweeps (leakage,
-gate_leakage, offset and sample_offset with their 30 mismatch samples,
-integrator_loop, postamp_loop, buffer_loop, startup, noise and supply) take
-under 0.1 CPU minute a corner each.
+low. Benches that solve only operating points or .ac sweeps (leakage, offset
+and sample_offset with their 30 mismatch samples, integrator_loop,
+postamp_loop, buffer_loop, startup, noise, noise_1pf, supply, supply_1pf and
+the core's core_loop) take under 0.12 CPU minute a corner each. Every bench
+that holds the integrator core simulates its extraction, and the other blocks
+are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -27,54 +28,64 @@ under 0.1 CPU minute a corner each.
      - ff_hot
      - Transient
    * - frames
-     - 6.09
-     - 6.80
-     - 6.09
+     - 6.45
+     - 7.30
+     - 6.61
      - three frames
    * - frames_n10
-     - 8.82
-     - 9.61
-     - 8.74
+     - 10.45
+     - 11.12
+     - 10.48
      - five frames
    * - linearity
-     - 8.93
-     - 9.59
-     - 8.82
+     - 10.35
+     - 11.35
+     - 10.52
      - five frames
    * - recovery
-     - 8.88
-     - 9.57
-     - 8.89
+     - 10.65
+     - 11.24
+     - 10.68
      - five frames
+   * - frames_1pf
+     - 12.98
+     - 12.93
+     - 12.35
+     - eight frames
    * - powerup
-     - 6.59
-     - 7.18
-     - 6.83
+     - 7.24
+     - 8.14
+     - 7.94
      - power-up and one frame, then the same frame settled
    * - model
-     - 2.05
-     - 2.51
-     - 2.20
+     - 2.79
+     - 3.21
+     - 2.75
      - one frame and the block decks
    * - power
-     - 2.37
+     - 2.82
      -
      -
      - one frame, tt only
    * - planted faults (startup_kick_gate, buffer_tail_ratio)
-     - 0.03
-     - 0.03
-     - 0.03
+     - 0.02
+     - 0.02
+     - 0.02
      - operating points and .ac
    * - every ngspice process of the run
-     - 131.6 in all
+     - 192.0 in all
      -
      -
      -
 
-A whole-channel frame costs about 1.8 to 2 CPU minutes here, because every
-frame bench ran beside fifteen others on 8 cores. The run's CPU time is
-dominated by the five transient benches (about 120 of the 132 minutes), so a
-bench that adds a frame a corner adds about 6 CPU minutes. The supply bench
-checks supply rejection by .ac in seconds, and its one transient at 6.25 kHz
-(``make supply-transient``) is left out of CI.
+A whole-channel frame costs about 1.6 to 2.2 CPU minutes here, because the
+frame benches ran fourteen at a time on 8 cores. The transient benches carry
+about 190 of the 192 minutes. frames_1pf, the longest bench with eight frames
+a corner, added 38 CPU minutes, and the five-frame benches each cost about
+2 CPU minutes a corner more than in the previous clean-clone run (19 min 6 s
+and 135 CPU minutes), which ran them beside fewer others. The wall time is set
+by frames_1pf: by the times of their logs, its three corners ended about 8
+minutes after the last five-frame bench. The
+budget is 250 CPU minutes for the whole of CI and eight frames a bench at a
+corner. The supply bench checks supply rejection by .ac in seconds, and its
+one transient at 6.25 kHz (``make supply-transient``) is left out of CI.
