@@ -224,9 +224,10 @@ frames at n = 1. In the clean-clone sign-off run the CDS reader recovers
 -1.163, 97.171 and -296.423 pA, so the 100 pA and -300 pA frames read 1.67%
 and 1.58% low after the zero frame is subtracted. The zero frame's own reading
 (-1.16 pA) carries the reset pedestal on vint and the S/H offset, and the
-subtraction removes both. The T-switch has no charge-injection dummies, so the
-pedestal is larger than before, and CDS and the zero frame remove it all the
-same. At tt the extraction adds 3.11 fF between in and vint to C_F, most of
+subtraction removes both. The T-switch has no charge-injection dummies now,
+and the zero frame reads the same as with them (-1.158 pA in the run before),
+because the post-amplifier absorbs the integrator's pedestal before V_i is
+held. At tt the extraction adds 3.11 fF between in and vint to C_F, most of
 which is the tool fault listed in signoff/pending, and that is most of the
 error. At the other corners the error is C_F's MIM tolerance (227 fF at ss_cold
 and 175 fF at ff_hot, against the 200 fF that the reader divides by).
