@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 
 C_F = 200e-15
+# C_F of each range, selected by range1p
+RANGE_C_F = {0: C_F, 1: 1e-12}
 DT = 80e-6
 FIELDS = ("t_i", "v_i", "t_f", "v_f")
 

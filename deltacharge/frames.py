@@ -12,8 +12,7 @@ from deltacharge import cds, wrdata
 # wrdata column order written by the frames and linearity benches
 SIGNALS = ("vi", "vf", "valid", "trk_i", "trk_f")
 FULL_SCALE = 500e-12
-# C_F of each range, selected by range1p
-RANGE_C_F = {0: 200e-15, 1: 1e-12}
+RANGE_C_F = cds.RANGE_C_F
 MIN_WINDOW = 2e-6
 # An in-range frame read this far from its current is out of order or read at the wrong gain.
 # The bound is twice C_F's tolerance of about 15%, so the untrimmed channel passes at every corner.
@@ -155,26 +154,26 @@ def current_list(text):
     return values
 
 
-def gain_list(text):
-    """Parse a comma-separated list of post-amplifier gains."""
+def level_list(text, allowed, name):
+    """Parse a comma-separated list of integer settings, each one of allowed."""
     try:
         values = [int(field) for field in text.split(",")]
     except ValueError:
-        raise argparse.ArgumentTypeError(f"not a list of gains: {text!r}") from None
-    if any(value not in (1, 10) for value in values):
-        raise argparse.ArgumentTypeError(f"gains must be 1 or 10: {text!r}")
+        raise argparse.ArgumentTypeError(f"not a list of {name}: {text!r}") from None
+    if any(value not in allowed for value in values):
+        choices = " or ".join(str(value) for value in allowed)
+        raise argparse.ArgumentTypeError(f"{name} must be {choices}: {text!r}")
     return values
+
+
+def gain_list(text):
+    """Parse a comma-separated list of post-amplifier gains."""
+    return level_list(text, (1, 10), "gains")
 
 
 def range_list(text):
     """Parse a comma-separated list of range1p levels."""
-    try:
-        values = [int(field) for field in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a list of ranges: {text!r}") from None
-    if any(value not in RANGE_C_F for value in values):
-        raise argparse.ArgumentTypeError(f"ranges must be 0 or 1: {text!r}")
-    return values
+    return level_list(text, tuple(RANGE_C_F), "ranges")
 
 
 def select(ranges, wanted, *lists):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from deltacharge import cds, frames, noise
+from deltacharge import cds, noise
 
 BOLTZMANN = 1.380649e-23
 ELEMENTARY_CHARGE = 1.602176634e-19
@@ -36,7 +36,7 @@ LOWEST_FREQUENCY = 1.0
 LEAKAGE_SWING = 0.2
 
 # C_F of each range by design, which the CDS reader takes, by range1p
-NOMINAL_C_F = frames.RANGE_C_F
+NOMINAL_C_F = cds.RANGE_C_F
 
 
 class ParameterError(ValueError):
