@@ -412,6 +412,21 @@ dummies (layout notes, core sign-off and frames at tt after each step). LVS
 does not compare dummies whose terminals share one net, which signoff/pending
 lists with its stand-in.
 
+Found after the 1 pF range landed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Finding
+     - Fix
+     - Status
+   * - At n = 10, frames of 0, 50, -50, 25 and -25 pA read 0.366 % at ff_hot
+       and 0.207 % at tt.
+     - The row names its ascending order; the datasheet notes the
+       dependence.
+     - documented
+
 Changes to the architecture
 ---------------------------
 

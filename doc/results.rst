@@ -152,7 +152,7 @@ Sign-off verdict of that run: OPEN.
      - 0.6223 pA
      - schematic
      - met
-   * - Nonlinearity over +-50 pA at n = 10, share of 50 pA full scale
+   * - Nonlinearity over +-50 pA at n = 10, five frames in ascending order (0, -50, -25, 25 and 50 pA), share of 50 pA full scale
      - at most 0.3 %
      - 0.0766 %
      - 0.1812 %

@@ -74,7 +74,7 @@ Written by `python3 -m deltacharge.results` from build/signoff/headstage/report.
 | Sequencer routing violations | at most 0 | 0 |  |  | command bench | met |
 | Five frames at n = 10 (0, -50, -25, 25 and 50 pA), worst error of the recovered current, untrimmed C_F | at most 20 % | 1.984 % | 13.81 % | 10.93 % | schematic | met |
 | Integration-node leakage, in at vcmd and 4 mV either side, vint 0.2 V either side, with the n+ or the p+ junction current on in doubled | at most 2 pA |  |  | 0.6223 pA | schematic | met |
-| Nonlinearity over +-50 pA at n = 10, share of 50 pA full scale | at most 0.3 % | 0.0766 % | 0.1812 % | 0.2699 % | schematic | met |
+| Nonlinearity over +-50 pA at n = 10, five frames in ascending order (0, -50, -25, 25 and 50 pA), share of 50 pA full scale | at most 0.3 % | 0.0766 % | 0.1812 % | 0.2699 % | schematic | met |
 | Input-referred current of 10 mV peak on vdd at n = 10, worst over 10 Hz to 10 MHz with the CDS weight | at most 1 pA | 0.861 pA | 0.9798 pA | 0.7096 pA | schematic | met |
 | 100 pA at n = 1 after a 30 pA frame at n = 10 and a 5 nA overload, change from the undisturbed 100 pA frame | at most 3 % | 0.0081 % | 0.0058 % | 0.0229 % | schematic | met |
 | 100 pA at n = 1 in the first frame after power-up, rst_n released 200 us after the supply is up, change from the settled channel's frame | -1 to 1 % | -0.0069 % | 0.0059 % | -0.0032 % | schematic | met |
