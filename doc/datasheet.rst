@@ -204,8 +204,8 @@ The rows for recovery, the n = 10 frames and their nonlinearity, the offset
 between the held samples, power-up, supply ripple and the leakage spread are
 the project's own. The n = 10 nonlinearity depends on the order of the frames.
 With the same currents in an order that alternates in sign, it fails the 0.3 %
-row at ff_hot and reads higher at tt. The sequencer's rows are judged once, because
-the flow times the kit's own slow and fast Liberty corners.
+row at ff_hot and reads higher at tt. The sequencer's rows are judged once,
+because the flow times the kit's own slow and fast Liberty corners.
 
 The drawn core has its own sign-off, ``signoff run
 signoff/integrator_core.toml`` of 2026-12-23 on the current drawing. It passes
