@@ -89,3 +89,13 @@ minutes after the last five-frame bench. The
 budget is 250 CPU minutes for the whole of CI and eight frames a bench at a
 corner. The supply bench checks supply rejection by .ac in seconds, and its
 one transient at 6.25 kHz (``make supply-transient``) is left out of CI.
+
+The clean-clone run on 2026-12-24 (commit f96b770, which changes only
+documents after the run above) took 41 min 38 s of wall time and 255 CPU
+minutes (15223 s user and 90 s system time from ``/usr/bin/time``), over the
+250 CPU-minute budget, with the same verdicts and figures; its spec group took
+2320 s. Wall time and CPU time both grew by about 30 %, although no bench,
+deck or circuit changed between the two runs and the run was the only work on
+the machine; the steal time in /proc/stat after the run was 10 s in all. The
+CPU figures above therefore hold for the machine's speed on 2026-12-23 only;
+at the speed of the later run the whole of CI exceeds the budget by 2 %.
