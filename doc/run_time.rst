@@ -97,5 +97,12 @@ minutes (15223 s user and 90 s system time from ``/usr/bin/time``), over the
 2320 s. Wall time and CPU time both grew by about 30 %, although no bench,
 deck or circuit changed between the two runs and the run was the only work on
 the machine; the steal time in /proc/stat after the run was 10 s in all. The
-CPU figures above therefore hold for the machine's speed on 2026-12-23 only;
-at the speed of the later run the whole of CI exceeds the budget by 2 %.
+A second clean-clone run the same day (commit 821a0a2, documents only again)
+took 44 min 7 s and 267 CPU minutes (15924 s user and 86 s system time), and
+its spec group 2479 s. Sampled from /proc as above, its ngspice processes took
+261 CPU minutes, and each transient bench took 27 to 50 % more at each corner
+than the table gives (frames 9.67, 10.17 and 9.76; frames_1pf 17.38, 17.36
+and 16.78; frames_n10 14.10, 14.77 and 14.12; powerup 9.99, 10.88 and 10.12 at
+tt, ss_cold and ff_hot). The CPU figures in the table therefore hold for the
+machine's speed on 2026-12-23 only, and at the speed of the two later runs the
+whole of CI exceeds the 250 CPU-minute budget by 2 to 7 %.
