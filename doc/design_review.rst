@@ -421,10 +421,9 @@ Found after the 1 pF range landed:
    * - Finding
      - Fix
      - Status
-   * - At n = 10, frames of 0, 50, -50, 25 and -25 pA read 0.366 % at ff_hot
-       and 0.207 % at tt.
-     - The row names its ascending order; the datasheet notes the
-       dependence.
+   * - A channel run (core extracted, other blocks schematic) at n = 10 with
+       frames 0, 50, -50, 25 and -25 pA read 0.366 % at ff_hot, 0.207 % at tt.
+     - The row names its ascending order; the datasheet notes it.
      - documented
 
 Changes to the architecture

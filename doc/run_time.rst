@@ -96,7 +96,7 @@ minutes (15223 s user and 90 s system time from ``/usr/bin/time``), over the
 250 CPU-minute budget, with the same verdicts and figures; its spec group took
 2320 s. Wall time and CPU time both grew by about 30 %, although no bench,
 deck or circuit changed between the two runs and the run was the only work on
-the machine; the steal time in /proc/stat after the run was 10 s in all. The
+the machine; the steal time in /proc/stat after the run was 10 s in all.
 A second clean-clone run the same day (commit 821a0a2, documents only again)
 took 44 min 7 s and 267 CPU minutes (15924 s user and 86 s system time), and
 its spec group 2479 s. Sampled from /proc as above, its ngspice processes took
